@@ -1,0 +1,63 @@
+int2_step: second integrator coefficients and settling
+
+* ------------------------------------------------------------------------
+* int2_step.sp   A1, C0, B1 to B4 and settling of int2
+* ------------------------------------------------------------------------
+* int2 runs with the real comparator and its own register, which makes it
+* a second-order loop that keeps w bounded. v1 and x are slow sines of
+* unrelated frequencies, so every coefficient is excited, and a least-
+* squares fit of one clock's change of w gives them all.
+
+.include ../spice/int2.sp
+.include ../spice/bias.sp
+.include ../spice/clockgen.sp
+.include ../spice/comparator.sp
+
+.param per=354.31n
+.param t0={2.0u+per}
+
+* supply, references, bias
+VDD    vdd    0  PWL(0 0 1u {vdd})
+VBS    vbsup  0  {vdd}
+VRP    vrefp  0  0.9
+VRN    vrefn  0  0.3
+VCMS   vcms   0  0.6
+RCM    vcms   vcm  10
+IB     vbsup  ibias  10u
+XBIAS  ibias  ib1  ib2  vdd  0  bias
+RIB1   vdd    ib1  50k
+
+* v1 and x, slow sines about the common mode
+VV1P   v1ps   0  SIN(0.6 0.03 {1/(37*per)} {t0})
+VV1N   v1ns   0  SIN(0.6 -0.03 {1/(37*per)} {t0})
+RV1P   v1ps   v1p  2k
+RV1N   v1ns   v1n  2k
+VXP    xps    0  SIN(0.6 0.06 {1/(61*per)} {t0})
+VXN    xns    0  SIN(0.6 -0.06 {1/(61*per)} {t0})
+RXP    xps    xp  200
+RXN    xns    xn  200
+
+* clock and phases
+VCLK   clks   0  PULSE(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
+RCLK   clks   clk  100
+VRST   rsts   0  PWL(0 0 1.5u 0 1.6u {vdd})
+RRST   rsts   rst_n  1k
+XCLK   clk  rst_n  p1  p1e  p2  p2e  p1a  p1b  p2a  p2b  strb  cap  vdd  0  clockgen
+
+* device under test, with the comparator that closes its loop
+XDUT   v1p  v1n  xp  xn  vrefp  vrefn  d  cap  rst_n  y  yb  wp  wn  vcm  ib2
++      p1  p1e  p2  p2e  p1a  p1b  p2a  p2b  vdd  0  int2
+XCMP   wp  wn  strb  d  db  vdd  0  comparator
+
+* int1's sampling load on x
+CXP    xp     0  1.6p
+CXN    xn     0  1.6p
+
+.tran 4n {t0+82*per}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata int2_step.dat v(wp) v(wn) v(v1p) v(v1n) v(xp) v(xn) v(y)
+.endc
+.end

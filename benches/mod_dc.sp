@@ -1,0 +1,47 @@
+mod_dc: whole modulator at +1/4 full scale DC
+
+* ------------------------------------------------------------------------
+* mod_dc.sp   Ones density and supply power, whole modulator
+* ------------------------------------------------------------------------
+
+.include ../spice/semvoicemod.sp
+
+.param per=354.31n
+.param t0={2.0u+per}
+.param xin=0.25
+
+* supply ramp and bench references
+VDD    vdd    0  PWL(0 0 1u {vdd})
+VBS    vbsup  0  {vdd}
+VRP    vrps   0  0.9
+VRN    vrns   0  0.3
+VCMS   vcms   0  0.6
+RRP    vrps   vrefp  10
+RRN    vrns   vrefn  10
+RCM    vcms   vcm    10
+IB     vbsup  ibias  10u
+
+* input, +1/4 full scale through the source resistance
+VIP    inps   0  {0.6+0.15*xin}
+VIN    inns   0  {0.6-0.15*xin}
+RIP    inps   inp  200
+RIN    inns   inn  200
+
+* clock, reset and mode pins
+VCLK   clks   0  PULSE(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
+RCLK   clks   clk  100
+VRST   rsts   0  PWL(0 0 1.5u 0 1.6u {vdd})
+RRST   rsts   rst_n  1k
+RTST   test   0  1k
+RLVL   level  0  1k
+
+XDUT   vdd  0  inp  inn  vrefp  vrefn  vcm  ibias  clk  rst_n  test  level  dout  semvoicemod
+CLD    dout   0  50f
+
+.tran 4n {t0+301*per}
+* DOUT is sampled at CLK rising; bit k holds from the CLK fall before it
+.meas tran ones_avg avg v(dout) from={t0+44*per-per/2} to={t0+300*per-per/2}
+.meas tran density param='ones_avg/vdd'
+.meas tran idd avg i(vdd) from={t0+44*per} to={t0+300*per}
+.meas tran power_uw param='-idd*vdd*1e6'
+.end

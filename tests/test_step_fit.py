@@ -1,0 +1,152 @@
+# ------------------------------------------------------------------------
+# test_step_fit.py   Known-answer tests of the step-record fit
+# ------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import step_fit  # noqa: E402
+
+PERIOD = 354.31e-9
+T0 = 2.35431e-6
+VDD = 1.2
+
+
+def write_record(path, signals, names):
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + [f"v({name})" for name in names]) + "\n")
+        np.savetxt(handle, np.column_stack([signals["time"]] + [signals[name] for name in names]))
+
+
+def grid(clocks):
+    return np.linspace(0, T0 + (clocks + 1) * PERIOD, (clocks + 3) * 400)
+
+
+def clock_of(time):
+    return np.floor((time - T0) / PERIOD).astype(int) + 1
+
+
+# ------------------------------------------------------------------------
+# int1
+# ------------------------------------------------------------------------
+def int1_signals(a0, b0, clocks=44, offset=0.0):
+    x = np.where(np.arange(clocks + 3) < 22, 0.25, -0.25)
+    v1, y = np.zeros(clocks + 3), np.zeros(clocks + 3)
+    for k in range(1, clocks + 2):
+        y[k] = 1.0 if v1[k] > 0 else -1.0
+        v1[k + 1] = v1[k] + a0 * x[k] - b0 * y[k] + offset
+    time = grid(clocks)
+    k = np.clip(clock_of(time), 0, clocks + 1)
+    phase = (time - T0) / PERIOD - (k - 1)
+    in_p2 = phase >= 0.55
+    held_v1 = np.where(in_p2, v1[np.minimum(k + 1, clocks + 2)], v1[k])
+    # the register changes just after CLK falls
+    held_y = np.where(phase >= 0.51, y[k], y[np.maximum(k - 1, 0)])
+    return {"time": time, "v1p": 0.6 + 0.3 * held_v1, "v1n": 0.6 - 0.3 * held_v1,
+            "xp": 0.6 + 0.3 * x[k], "xn": 0.6 - 0.3 * x[k], "y": np.where(held_y > 0, VDD, 0.0)}
+
+
+def test_int1_known_answer(tmp_path):
+    path = tmp_path / "int1.dat"
+    write_record(path, int1_signals(0.1, 0.1), ["v1p", "v1n", "xp", "xn", "y"])
+    found = step_fit.int1_figures(step_fit.read_record(path), T0, PERIOD, 3, 42, VDD)
+    assert found["a0"] == pytest.approx(0.1, rel=1e-3)
+    assert found["b0"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_int1_unequal_and_doubled(tmp_path):
+    path = tmp_path / "int1.dat"
+    write_record(path, int1_signals(0.2, 0.05, offset=0.003), ["v1p", "v1n", "xp", "xn", "y"])
+    found = step_fit.int1_figures(step_fit.read_record(path), T0, PERIOD, 3, 42, VDD)
+    assert found["a0"] == pytest.approx(0.2, rel=1e-3)
+    assert found["b0"] == pytest.approx(0.05, rel=1e-3)
+    assert found["offset_fs"] == pytest.approx(0.003, abs=1e-4)
+
+
+def test_int1_swapped_dac_sign(tmp_path):
+    path = tmp_path / "int1.dat"
+    signals = int1_signals(0.1, 0.1)
+    signals["y"] = VDD - signals["y"]
+    write_record(path, signals, ["v1p", "v1n", "xp", "xn", "y"])
+    found = step_fit.int1_figures(step_fit.read_record(path), T0, PERIOD, 3, 42, VDD)
+    assert found["b0"] == pytest.approx(-0.1, rel=1e-3)
+
+
+# ------------------------------------------------------------------------
+# int2
+# ------------------------------------------------------------------------
+COEFFICIENTS = {"a1": 0.15, "c0": 0.1, "b1": 1.0, "b2": 1.0, "b3": 0.15, "b4": 0.1}
+
+
+def int2_signals(values, clocks=84, tau=None):
+    index = np.arange(clocks + 3)
+    v1 = 0.05 * np.sin(2 * np.pi * index / 37)
+    x = 0.1 * np.sin(2 * np.pi * index / 61)
+    w, y = np.zeros(clocks + 3), np.zeros(clocks + 3)
+    for k in range(2, clocks + 2):
+        y[k] = 1.0 if w[k - 1] > 0 else -1.0
+        w[k] = (w[k - 1] + values["b1"] * w[k - 1] - values["b2"] * w[k - 2] + values["a1"] * v1[k]
+                + values["c0"] * x[k] - values["b4"] * y[k] - values["b3"] * (y[k] - y[k - 1]))
+    time = grid(clocks)
+    k = np.clip(clock_of(time), 1, clocks + 1)
+    phase = (time - T0) / PERIOD - (k - 1)
+    settled = np.where(phase >= 0.5, 1.0, 0.0)
+    if tau is not None:
+        since = np.maximum((phase - 0.5) * PERIOD, 0)
+        settled = np.where(phase >= 0.5, 1 - np.exp(-since / tau), 0.0)
+    held_w = w[k - 1] + (w[k] - w[k - 1]) * settled
+    held_y = np.where(phase >= 0.51, y[k], y[k - 1])
+    return {"time": time, "wp": 0.6 + 0.3 * held_w, "wn": 0.6 - 0.3 * held_w,
+            "v1p": 0.6 + 0.3 * v1[k], "v1n": 0.6 - 0.3 * v1[k],
+            "xp": 0.6 + 0.3 * x[k], "xn": 0.6 - 0.3 * x[k], "y": np.where(held_y > 0, VDD, 0.0)}
+
+
+INT2_NAMES = ["wp", "wn", "v1p", "v1n", "xp", "xn", "y"]
+
+
+@pytest.mark.parametrize("values", [COEFFICIENTS, {"a1": 0.3, "c0": 0.05, "b1": 0.9, "b2": 1.1, "b3": 0.1, "b4": 0.15}])
+def test_int2_known_answer(tmp_path, values):
+    path = tmp_path / "int2.dat"
+    write_record(path, int2_signals(values), INT2_NAMES)
+    found = step_fit.int2_figures(step_fit.read_record(path), T0, PERIOD, 4, 80, VDD)
+    for name, value in values.items():
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=1e-4), name
+    assert found["settle_residual_pct"] < 0.01
+
+
+def test_int2_settling_residual(tmp_path):
+    path = tmp_path / "int2.dat"
+    write_record(path, int2_signals(COEFFICIENTS, tau=PERIOD / 2 / 4.6), INT2_NAMES)
+    found = step_fit.int2_figures(step_fit.read_record(path), T0, PERIOD, 4, 80, VDD)
+    # one time constant of P2 over 4.6 leaves about 1 % at its end
+    assert 0.4 < found["settle_residual_pct"] < 2.0
+
+
+# ------------------------------------------------------------------------
+# inputs that must fail
+# ------------------------------------------------------------------------
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "int1.dat"
+    write_record(path, int1_signals(0.1, 0.1), ["v1p", "v1n", "xp", "y"])
+    with pytest.raises(step_fit.RecordError):
+        step_fit.int1_figures(step_fit.read_record(path), T0, PERIOD, 3, 42, VDD)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "int1.dat"
+    path.write_text("time v(v1p)\n1e-9 0.6\n2e-9 nonsense\n")
+    result = subprocess.run([sys.executable, str(Path(step_fit.__file__)), "int1", str(path), "--t0", "2e-6",
+                             "--first", "3", "--last", "42", "--vdd", "1.2"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_short_record_fails(tmp_path):
+    path = tmp_path / "int1.dat"
+    write_record(path, int1_signals(0.1, 0.1, clocks=20), ["v1p", "v1n", "xp", "xn", "y"])
+    with pytest.raises(step_fit.RecordError):
+        step_fit.int1_figures(step_fit.read_record(path), T0, PERIOD, 3, 42, VDD)
