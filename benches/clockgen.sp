@@ -3,7 +3,6 @@ clockgen bench: non-overlap, early phases, parity, capture and power
 * clockgen.sp   Clock generator phase timing, parity and power
 * ------------------------------------------------------------------------
 
-.param vdd=1.2
 .param tclk=354.31n  tstart=1.2u
 .param trelease={tstart+3.75*tclk}  tfirst={tstart+4*tclk}  tstop={tstart+11*tclk}
 
@@ -122,6 +121,7 @@ let power_stop = power_start + 2*tclk
 meas tran supply_current avg i(vdd) from=$&power_start to=$&power_stop
 let power_uw = -1e6*supply_current*supply
 print power_uw
+rusage time
 .endc
 
 .end

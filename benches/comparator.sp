@@ -3,7 +3,6 @@ comparator bench: offset, decision time, kickback and power
 * comparator.sp   Comparator offset, decision time and power
 * ------------------------------------------------------------------------
 
-.param vdd=1.2
 .param vcm=0.6  tclk=354.31n  tstrobe=1.2u
 .param rsource=2k
 .param vramp=60m  ramp=1  step=0  vos=0  drive=1m
@@ -115,6 +114,7 @@ let power_start = tstep - 2*tclk
 meas tran supply_current avg i(vdd) from=$&power_start to=$&tstep
 let power_uw = -1e6*supply_current*supply
 print power_uw
+rusage time
 .endc
 
 .end

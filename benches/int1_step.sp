@@ -68,5 +68,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata int1_step.dat v(v1p) v(v1n) v(xp) v(xn) v(y)
+rusage time
 .endc
 .end

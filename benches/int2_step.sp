@@ -59,5 +59,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata int2_step.dat v(wp) v(wn) v(v1p) v(v1n) v(xp) v(xn) v(y)
+rusage time
 .endc
 .end

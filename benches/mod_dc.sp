@@ -22,8 +22,8 @@ RCM    vcms   vcm    10
 IB     vbsup  ibias  10u
 
 * input, +1/4 full scale through the source resistance
-VIP    inps   0  {0.6+0.15*xin}
-VIN    inns   0  {0.6-0.15*xin}
+VIP    inps   0  {0.6+0.3*xin}
+VIN    inns   0  {0.6-0.3*xin}
 RIP    inps   inp  200
 RIN    inns   inn  200
 

@@ -4,17 +4,17 @@
 `timescale 1ns/1ps
 
 module ones_counter (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       dout,
-    input  logic       level,
-    output logic [8:0] count,
-    output logic       done,
-    output logic       pass
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       DOUT,
+    input  logic       LEVEL,
+    output logic [8:0] COUNT,
+    output logic       DONE,
+    output logic       PASS
 );
 
     // -----------------------------------------------------------------------
-    // Measurement window and pass limits
+    // Window and limits
     // -----------------------------------------------------------------------
     localparam logic [8:0] SETTLE   = 9'd44;
     localparam logic [8:0] LAST     = 9'd300;
@@ -27,21 +27,21 @@ module ones_counter (
     // -----------------------------------------------------------------------
     // Clock and ones counters
     // -----------------------------------------------------------------------
-    // clocks holds the number of rising edges since reset release, so the
-    // edge being taken is clock (clocks + 1). Both counters freeze at done.
+    // clocks holds the rising edges taken since reset release, so the edge
+    // being taken is clock number clocks + 1. Both counters hold at DONE.
     logic [8:0] clocks;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
             clocks <= '0;
-            count  <= '0;
-            done   <= 1'b0;
-        end else if (!done) begin
+            COUNT  <= '0;
+            DONE   <= 1'b0;
+        end else if (!DONE) begin
             clocks <= clocks + 9'd1;
             if (clocks >= SETTLE)
-                count <= count + {8'd0, dout};
+                COUNT <= COUNT + {8'd0, DOUT};
             if (clocks == LAST - 9'd1)
-                done <= 1'b1;
+                DONE <= 1'b1;
         end
     end
 
@@ -51,8 +51,8 @@ module ones_counter (
     logic in_high;
     logic in_low;
 
-    assign in_high = (count >= HIGH_MIN) && (count <= HIGH_MAX);
-    assign in_low  = (count >= LOW_MIN)  && (count <= LOW_MAX);
-    assign pass    = done && (level ? in_high : in_low);
+    assign in_high = (COUNT >= HIGH_MIN) && (COUNT <= HIGH_MAX);
+    assign in_low  = (COUNT >= LOW_MIN)  && (COUNT <= LOW_MAX);
+    assign PASS    = DONE && (LEVEL ? in_high : in_low);
 
 endmodule

@@ -24,13 +24,13 @@ module ones_counter_tb;
     logic       pass;
 
     ones_counter dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .dout  (dout),
-        .level (level),
-        .count (count),
-        .done  (done),
-        .pass  (pass)
+        .CLK   (clk),
+        .RST_N (rst_n),
+        .DOUT  (dout),
+        .LEVEL (level),
+        .COUNT (count),
+        .DONE  (done),
+        .PASS  (pass)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -65,8 +65,8 @@ module ones_counter_tb;
         end
     endtask
 
-    // Icarus returns 1 from $isunknown on a concatenation of known values,
-    // so the reduction XOR is tested for X instead.
+    // Icarus 13 returns 1 from $isunknown on a concatenation even when every
+    // bit is known, so the reduction XOR is tested for X instead.
     task automatic sample_unknown(input string where);
         if ((^{count, done, pass}) === 1'bx) begin
             unknown_outputs++;
@@ -103,7 +103,7 @@ module ones_counter_tb;
                 stream[k] = random_below(2);
     endtask
 
-    // Places ones at random free clocks from low to high inclusive
+    // ones at random free clocks, low to high inclusive
     task automatic scatter_ones(input int ones, input int low, input int high);
         int placed;
         int clock;
@@ -127,6 +127,22 @@ module ones_counter_tb;
         stream[LAST + 1]  = 1'b1;
         scatter_ones(ones - 2, FIRST + 1, LAST - 1);
     endtask
+
+    // first-order modulator on a DC input from a random start
+    task automatic modulator_stream(input real input_level);
+        real state;
+        state = (random_below(2001) - 1000) / 1000.0;
+        for (int k = 1; k <= CLOCKS + 1; k++) begin
+            stream[k] = (state >= 0.0);
+            state += input_level - (stream[k] ? 1.0 : -1.0);
+        end
+    endtask
+
+    function automatic int window_ones();
+        window_ones = 0;
+        for (int k = FIRST; k <= LAST; k++)
+            window_ones += stream[k];
+    endfunction
 
     // -----------------------------------------------------------------------
     // One measurement from reset release to reset assertion
@@ -228,6 +244,21 @@ module ones_counter_tb;
         run_case(1'b1, 1'b0);
         expected_passing++;
 
+        // Modulator streams at +1/4 and -1/4 full scale
+        for (int i = 0; i < 4; i++) begin
+            modulator_stream(0.25);
+            if (window_ones() < 159 || window_ones() > 161)
+                $fatal(1, "modulator stream holds %0d ones", window_ones());
+            run_case(1'b1, 1'b0);
+            expected_passing++;
+
+            modulator_stream(-0.25);
+            if (window_ones() < 95 || window_ones() > 97)
+                $fatal(1, "modulator stream holds %0d ones", window_ones());
+            run_case(1'b0, 1'b0);
+            expected_passing++;
+        end
+
         // Random counts around both windows
         for (int i = 0; i < 32; i++) begin
             bit high;
@@ -248,7 +279,7 @@ module ones_counter_tb;
         end
 
         // The edge cases must have reached the window check
-        if (cases < 60 || checks < 60 * CLOCKS) begin
+        if (cases < 69 || checks < 69 * CLOCKS) begin
             $display("testbench incomplete: %0d cases, %0d checks", cases, checks);
             $fatal(1);
         end

@@ -11,11 +11,11 @@ mkdir -p "$build" || exit 1
 rm -f "$build/ones_counter_tb.vvp" "$log"
 
 # compile
-iverilog -g2012 -Wall -o "$build/ones_counter_tb.vvp" \
+"${IVERILOG:-iverilog}" -g2012 -Wall -o "$build/ones_counter_tb.vvp" \
     "$root/rtl/ones_counter.sv" "$root/tb/ones_counter_tb.sv" || exit 1
 
 # run
-vvp -n "$build/ones_counter_tb.vvp" >"$log" 2>&1
+"${VVP:-vvp}" -n "$build/ones_counter_tb.vvp" >"$log" 2>&1
 status=$?
 cat "$log"
 

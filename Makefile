@@ -1,0 +1,36 @@
+# ---------------------------------------------------------------------------
+# Makefile   Benches, self-test and sign-off of semvoicemod
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/semvoicemod.toml
+TYPICAL := tt_27C_1v20
+SIGNOFF ?= signoff
+
+.PHONY: typ selftest check test signoff pending cpu-minutes
+
+# whole modulator, 300 clocks at +1/4 full scale
+typ:
+	$(SIGNOFF) sim $(CONFIG) mod_dc --corner $(TYPICAL) --out build/signoff/typ
+
+# self-test through the ones counter in d_cosim
+selftest: counter-cosim
+	$(SIGNOFF) sim $(CONFIG) selftest_hi selftest_lo --corner $(TYPICAL) --out build/signoff/selftest
+
+# unit tests of the scripts
+test:
+	python3 -m pytest -q tests
+
+# every row of the configuration; only SIGNOFF FAIL or ERROR stops here
+signoff: counter-cosim
+	@mkdir -p build
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log
+	@python3 tools/cpu_minutes.py build/signoff/semvoicemod
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+pending:
+	@echo "--- signoff/pending ---"
+	@cat signoff/pending
+
+check: test signoff pending
+
+include tb/counter.mk
