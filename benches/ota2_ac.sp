@@ -1,0 +1,282 @@
+ota2_ac: ota2 loop gain in both phases, DC gain, CMFB and power
+
+* ------------------------------------------------------------------------
+* ota2_ac.sp   Differential and common-mode loops of ota2
+* ------------------------------------------------------------------------
+* XS runs clocked from a supply ramp until its CMFB settles. Each loop
+* instance then holds CMC at the output common mode minus the level shift
+* that XS settled to, through 10 Meg, which fixes the operating point and
+* leaves CMC free in AC. The differential loop is broken by a series
+* source between the network's summing node and the OTA input, where a
+* few hundred fF of gate face 12 to 42 pF of network, so
+* T = -v(network)/v(input) is within a few percent of the return ratio.
+* CMC has no series point, so T_cm = A_cm * beta_cm, with A_cm taken with
+* CMC driven and beta_cm with the outputs driven.
+
+.include ../spice/ota2.sp
+
+.param per=354.31n
+.param gap=5n
+.param vcmref=0.6
+.param shift1=0.2 shift2=0.2
+
+* ------------------------------------------------------------------------
+* Supplies and clocks
+* ------------------------------------------------------------------------
+VDDS   vdds   0  PWL(0 0 1u {vdd})
+VDDA   vdda   0  {vdd}
+VCMS   vcms   0  {vcmref}
+RCM    vcms   vcm  10
+
+VP1    p1s    0  PULSE(0 {vdd} {2u}           1n 1n {per/2-gap-1n} {per})
+VP2    p2s    0  PULSE(0 {vdd} {2u+per/2}     1n 1n {per/2-gap-1n} {per})
+RP1    p1s    p1   200
+RP2    p2s    p2   200
+
+* static phases of the loop instances
+VH1    ph1    0  {vdd}
+VH0    ph0    0  0
+
+* ------------------------------------------------------------------------
+* Settling instance, P2 load, clocked CMFB
+* ------------------------------------------------------------------------
+* Each summing node is pulled through 20k to half the differential
+* output, which sets the DC point and leaves the loop at beta near 1.
+XS     sgn  sgp  sop  son  vcm  sib  p1  p2  vdds  0  ota2
+ISB    sib  0    5u
+CSIP   sgp  sop  12p
+CSIN   sgn  son  12p
+CSGP   sgp  0    0.25p
+CSGN   sgn  0    0.25p
+CSLP   sop  0    9.3p
+CSLN   son  0    9.3p
+ESP    sep  0    VOL='0.5*(v(sop)-v(son))'
+ESN    sen  0    VOL='-0.5*(v(sop)-v(son))'
+RSP    sep  sgp  20k
+RSN    sen  sgn  20k
+
+* ------------------------------------------------------------------------
+* Differential loop, P1 network
+* ------------------------------------------------------------------------
+* Ci2 12 pF, summing node 0.25 pF beside the OTA's own 150 fF, output
+* drives the B1 bank and one B2 bank (12 pF each behind 150 ohm).
+XD1    a1n  a1p  o1p  o1n  vcm  d1ib  ph1  ph0  vdda  0  ota2
+ID1    d1ib 0    5u
+VI1P   a1p  n1p  DC 0 AC 0.5
+VI1N   a1n  n1n  DC 0 AC 0.5 180
+C1IP   n1p  o1p  12p
+C1IN   n1n  o1n  12p
+C1GP   n1p  0    0.25p
+C1GN   n1n  0    0.25p
+R1BP   o1p  b1p  150
+R1BN   o1n  b1n  150
+C1BP   b1p  0    12p
+C1BN   b1n  0    12p
+R1CP   o1p  c1p  150
+R1CN   o1n  c1n  150
+C1CP   c1p  0    12p
+C1CN   c1n  0    12p
+C1KP   o1p  0    10f
+C1KN   o1n  0    10f
+E1P    e1p  0    VOL='0.5*(v(o1p)-v(o1n))'
+E1N    e1n  0    VOL='-0.5*(v(o1p)-v(o1n))'
+R1P    e1p  n1p  1G
+R1N    e1n  n1n  1G
+EC1    vc1  0    VOL='(v(o1p)+v(o1n))/2-shift1'
+RC1    vc1  xd1.cmc  10Meg
+
+* ------------------------------------------------------------------------
+* Differential loop, P2 network
+* ------------------------------------------------------------------------
+* Summing node: B1 and one B2 bank (12 pF each) and A1, C0, B3, B4
+* lumped (6 pF), behind their switches. The left plates are shorted side
+* to side in P2, so the banks carry no common mode.
+XD2    a2n  a2p  o2p  o2n  vcm  d2ib  ph0  ph1  vdda  0  ota2
+ID2    d2ib 0    5u
+VI2P   a2p  n2p  DC 0 AC 0.5
+VI2N   a2n  n2n  DC 0 AC 0.5 180
+C2IP   n2p  o2p  12p
+C2IN   n2n  o2n  12p
+C2GP   n2p  0    0.25p
+C2GN   n2n  0    0.25p
+R2BP   n2p  b2p  500
+R2BN   n2n  b2n  500
+C2BP   b2p  l2b  12p
+C2BN   b2n  l2b  12p
+R2CP   n2p  c2p  500
+R2CN   n2n  c2n  500
+C2CP   c2p  l2c  12p
+C2CN   c2n  l2c  12p
+R2SP   n2p  s2p  1k
+R2SN   n2n  s2n  1k
+C2SP   s2p  l2s  6p
+C2SN   s2n  l2s  6p
+R2LB   l2b  0    1G
+R2LC   l2c  0    1G
+R2LS   l2s  0    1G
+C2KP   o2p  0    10f
+C2KN   o2n  0    10f
+E2P    e2p  0    VOL='0.5*(v(o2p)-v(o2n))'
+E2N    e2n  0    VOL='-0.5*(v(o2p)-v(o2n))'
+R2P    e2p  n2p  1G
+R2N    e2n  n2n  1G
+EC2    vc2  0    VOL='(v(o2p)+v(o2n))/2-shift2'
+RC2    vc2  xd2.cmc  10Meg
+
+* ------------------------------------------------------------------------
+* Common-mode loop, A_cm with CMC driven
+* ------------------------------------------------------------------------
+XA1    g3n  g3p  o3p  o3n  vcm  a1ib  ph1  ph0  vdda  0  ota2
+IA1    a1ib 0    5u
+C3IP   g3p  o3p  12p
+C3IN   g3n  o3n  12p
+C3GP   g3p  0    0.25p
+C3GN   g3n  0    0.25p
+R3BP   o3p  b3p  150
+R3BN   o3n  b3n  150
+C3BP   b3p  0    24p
+C3BN   b3n  0    24p
+E3P    e3p  0    VOL='0.5*(v(o3p)-v(o3n))'
+E3N    e3n  0    VOL='-0.5*(v(o3p)-v(o3n))'
+R3P    e3p  g3p  1G
+R3N    e3n  g3n  1G
+EC3    vc3  0    VOL='(v(o3p)+v(o3n))/2-shift1'
+VX3    vc3  xa1.cmc  DC 0 AC 1
+
+XA2    g4n  g4p  o4p  o4n  vcm  a2ib  ph0  ph1  vdda  0  ota2
+IA2    a2ib 0    5u
+C4IP   g4p  o4p  12p
+C4IN   g4n  o4n  12p
+C4GP   g4p  0    30p
+C4GN   g4n  0    30p
+C4KP   o4p  0    10f
+C4KN   o4n  0    10f
+E4P    e4p  0    VOL='0.5*(v(o4p)-v(o4n))'
+E4N    e4n  0    VOL='-0.5*(v(o4p)-v(o4n))'
+R4P    e4p  g4p  1G
+R4N    e4n  g4n  1G
+EC4    vc4  0    VOL='(v(o4p)+v(o4n))/2-shift2'
+VX4    vc4  xa2.cmc  DC 0 AC 1
+
+* ------------------------------------------------------------------------
+* Common-mode loop, beta_cm with the outputs driven
+* ------------------------------------------------------------------------
+XB1    0  0  o5p  o5n  vcm  b1ib  ph1  ph0  vdda  0  ota2
+IB1    b1ib 0    5u
+VO5P   o5p  0    DC {vcmref} AC 1
+VO5N   o5n  0    DC {vcmref} AC 1
+VC5    vc5  0    {vcmref-shift1}
+RC5    vc5  xb1.cmc  10Meg
+
+XB2    0  0  o6p  o6n  vcm  b2ib  ph0  ph1  vdda  0  ota2
+IB2    b2ib 0    5u
+VO6P   o6p  0    DC {vcmref} AC 1
+VO6N   o6n  0    DC {vcmref} AC 1
+VC6    vc6  0    {vcmref-shift2}
+RC6    vc6  xb2.cmc  10Meg
+
+.control
+set units=degrees
+
+* CMFB settling
+tran 1n 14u
+meas tran cmc_p1 avg v(xs.cmc) from=13.291u to=13.448u
+meas tran cmc_p2 avg v(xs.cmc) from=13.468u to=13.625u
+let socm = (v(sop)+v(son))/2
+let vsup = 0
+let vref = 0
+meas tran ocm avg socm from=13.291u to=13.646u
+meas tran ivdd avg i(vdds) from=13.291u to=13.646u
+meas tran vsup avg v(vdds) from=13.291u to=13.646u
+meas tran vref avg v(vcms) from=13.291u to=13.646u
+if vsup < 0.9 | vref < 0.5
+  echo "ota2_ac: settling measures failed"
+  quit 1
+end
+let cm_tran_mv = 1000*abs(ocm - vref)
+let power_uw = -1e6*vsup*(ivdd + 5u)
+let shift_p1 = ocm - cmc_p1
+let shift_p2 = ocm - cmc_p2
+set sh1 = $&shift_p1
+set sh2 = $&shift_p2
+set cmtran = $&cm_tran_mv
+set power = $&power_uw
+set vcmref = $&vref
+
+* hold CMC at the settled values
+alterparam shift1 = $sh1
+alterparam shift2 = $sh2
+reset
+
+* operating point, common-mode check
+op
+let errs = vector(5)
+let errs[0] = $cmtran
+let errs[1] = 1000*abs((v(o1p)+v(o1n))/2 - $vcmref)
+let errs[2] = 1000*abs((v(o2p)+v(o2n))/2 - $vcmref)
+let errs[3] = 1000*abs((v(o3p)+v(o3n))/2 - $vcmref)
+let errs[4] = 1000*abs((v(o4p)+v(o4n))/2 - $vcmref)
+let cm_err_mv = vecmax(errs)
+print cm_err_mv
+if cm_err_mv > 10
+  echo "ota2_ac: output common mode off VCM by more than 10 mV"
+  quit 1
+end
+
+* loop gains
+ac dec 40 10 10g
+let t1 = -(v(n1p)-v(n1n))/(v(a1p)-v(a1n))
+let t2 = -(v(n2p)-v(n2n))/(v(a2p)-v(a2n))
+let a2 = (v(o2p)-v(o2n))/(v(a2p)-v(a2n))
+let a1 = (v(o1p)-v(o1n))/(v(a1p)-v(a1n))
+let tc1 = -((v(o3p)+v(o3n))/2)/v(xa1.cmc)*(v(xb1.cmc)/((v(o5p)+v(o5n))/2))
+let tc2 = -((v(o4p)+v(o4n))/2)/v(xa2.cmc)*(v(xb2.cmc)/((v(o6p)+v(o6n))/2))
+let mt1 = mag(t1)
+let mt2 = mag(t2)
+let ma2 = mag(a2)
+let ma1 = mag(a1)
+let mc1 = mag(tc1)
+let mc2 = mag(tc2)
+let pt1 = 180 + cph(t1)
+let pt2 = 180 + cph(t2)
+let pc1 = 180 + cph(tc1)
+let pc2 = 180 + cph(tc2)
+
+let f_p1 = 0
+let f_p2 = 0
+let f_c1 = 0
+let f_c2 = 0
+let f_u1 = 0
+let f_u2 = 0
+meas ac f_p1 when mt1=1 fall=1
+meas ac f_p2 when mt2=1 fall=1
+meas ac f_c1 when mc1=1 fall=1
+meas ac f_c2 when mc2=1 fall=1
+meas ac f_u2 when ma2=1 fall=1
+meas ac f_u1 when ma1=1 fall=1
+if f_p1 = 0 | f_p2 = 0 | f_c1 = 0 | f_c2 = 0 | f_u1 = 0 | f_u2 = 0
+  echo "ota2_ac: a crossover was not found"
+  quit 1
+end
+set fp1 = $&f_p1
+set fp2 = $&f_p2
+set fc1 = $&f_c1
+set fc2 = $&f_c2
+meas ac pm_p1 find pt1 at=$fp1
+meas ac pm_p2 find pt2 at=$fp2
+meas ac cm_pm_p1 find pc1 at=$fc1
+meas ac cm_pm_p2 find pc2 at=$fc2
+let dc_gain_db = db(ma2[0])
+let ugf_mhz = f_u2/1e6
+let ugf_p1_mhz = f_u1/1e6
+* single-pole estimate from the P2 loop crossover, 150 ns of P2
+let settle_p2_pct = 100*exp(-2*pi*f_p2*150n)
+let pm_deg = min(pm_p1, pm_p2)
+let cm_pm_deg = min(cm_pm_p1, cm_pm_p2)
+let power_uw = $power
+print pm_p1 pm_p2 pm_deg
+print cm_pm_p1 cm_pm_p2 cm_pm_deg
+print dc_gain_db ugf_mhz ugf_p1_mhz settle_p2_pct
+print power_uw
+.endc
+.end
