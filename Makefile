@@ -6,7 +6,7 @@ CONFIG  := signoff/semvoicemod.toml
 TYPICAL := tt_27C_1v20
 SIGNOFF ?= signoff
 
-.PHONY: typ selftest check test signoff pending cpu-minutes
+.PHONY: typ selftest check test
 
 # whole modulator, 300 clocks at +1/4 full scale
 typ:
@@ -20,17 +20,13 @@ selftest: counter-cosim
 test:
 	python3 -m pytest -q tests
 
-# every row of the configuration; only SIGNOFF FAIL or ERROR stops here
-signoff: counter-cosim
+# Every row of the configuration, then the CPU minutes and the open items.
+# Only SIGNOFF PASS or OPEN lets the target pass.
+check: test counter-cosim
 	@mkdir -p build
-	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log
-	@python3 tools/cpu_minutes.py build/signoff/semvoicemod
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
-
-pending:
-	@echo "--- signoff/pending ---"
-	@cat signoff/pending
-
-check: test signoff pending
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	python3 tools/cpu_minutes.py build/signoff/semvoicemod; \
+	echo "--- signoff/pending ---"; cat signoff/pending; \
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
 
 include tb/counter.mk

@@ -14,7 +14,6 @@ int1_step: first integrator coefficients A0 and B0
 
 .param per=354.31n
 .param t0={2.0u+per}
-.param half={t0+21.5*per}
 
 * supply, references, bias
 VDD    vdd    0  PWL(0 0 1u {vdd})
@@ -27,9 +26,13 @@ IB     vbsup  ibias  10u
 XBIAS  ibias  ib1  ib2  vdd  0  bias
 RIB2   vdd    ib2  50k
 
-* x = +1/4 full scale, then -1/4 from clock 22
-VXP    xps    0  PWL(0 0.6375 {half} 0.6375 {half+2n} 0.5625)
-VXN    xns    0  PWL(0 0.5625 {half} 0.5625 {half+2n} 0.6375)
+* x steps between -1/4, 0 and +1/4 full scale on two square waves of six
+* and ten clocks, each edge halfway through P2. A single step would let a
+* slow drift of the offset pass for a gain error.
+VXP1   xps    xpm  PULSE(-0.0375 0.0375 {t0+0.75*per} 1n 1n {3*per-1n} {6*per})
+VXP2   xpm    0    PULSE({0.6-0.0375} {0.6+0.0375} {t0+0.75*per} 1n 1n {5*per-1n} {10*per})
+VXN1   xns    xnm  PULSE(0.0375 -0.0375 {t0+0.75*per} 1n 1n {3*per-1n} {6*per})
+VXN2   xnm    0    PULSE({0.6+0.0375} {0.6-0.0375} {t0+0.75*per} 1n 1n {5*per-1n} {10*per})
 RXP    xps    xp  200
 RXN    xns    xn  200
 

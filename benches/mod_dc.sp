@@ -38,6 +38,10 @@ RLVL   level  0  1k
 XDUT   vdd  0  inp  inn  vrefp  vrefn  vcm  ibias  clk  rst_n  test  level  dout  semvoicemod
 CLD    dout   0  50f
 
+* The whole modulator runs at reltol 1e-3, set here alone, because at the
+* project's 1e-4 a 300-clock run takes several times as long. Its effect on
+* the density is recorded in the design notes.
+.options reltol=1e-3
 .tran 4n {t0+301*per}
 * DOUT is sampled at CLK rising; bit k holds from the CLK fall before it
 .meas tran ones_avg avg v(dout) from={t0+44*per-per/2} to={t0+300*per-per/2}

@@ -387,5 +387,6 @@ echo "slew_v_per_us = $slew"
 echo "power_uw = $power"
 echo "noise_uv = $noise"
 echo "noise_cap_only_uv = $noisecap"
+rusage time
 .endc
 .end

@@ -278,5 +278,6 @@ print pm_p1 pm_p2 pm_deg
 print cm_pm_p1 cm_pm_p2 cm_pm_deg
 print dc_gain_db ugf_mhz ugf_p1_mhz settle_p2_pct
 print power_uw
+rusage time
 .endc
 .end

@@ -67,6 +67,10 @@ RCNT   count  0  1meg
 * ---------------------------------------------------------------------------
 * Clock 1 is the CLK rise at t0 and clock 300 the rise at t0+299*per.
 .save v(count)
+* The whole modulator runs at reltol 1e-3, set here alone, because at the
+* project's 1e-4 a 300-clock run takes several times as long. Its effect on
+* the density is recorded in the design notes.
+.options reltol=1e-3
 .tran 4n {t0+301*per}
 .meas tran count find v(count) at={t0+300.5*per}
 .end

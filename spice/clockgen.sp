@@ -17,51 +17,46 @@ XI2      clk_p     clk_n     VDD  VSS  sg13g2_inv_1
 XI3      core1     clk_n     hold2     VDD  VSS  sg13g2_nor2_1
 XI4      core2     clk_p     hold1     VDD  VSS  sg13g2_nor2_1
 
-* feedback delay, twelve gates for 3 ns at the fast corner
-XD1      hold1_1   P1        VDD  VSS  sg13g2_dlygate4sd3_1
-XD2      hold1_2   hold1_1   VDD  VSS  sg13g2_dlygate4sd3_1
-XD3      hold1_3   hold1_2   VDD  VSS  sg13g2_dlygate4sd3_1
-XD4      hold1_4   hold1_3   VDD  VSS  sg13g2_dlygate4sd3_1
-XD5      hold1_5   hold1_4   VDD  VSS  sg13g2_dlygate4sd3_1
-XD6      hold1_6   hold1_5   VDD  VSS  sg13g2_dlygate4sd3_1
-XD7      hold1_7   hold1_6   VDD  VSS  sg13g2_dlygate4sd3_1
-XD8      hold1_8   hold1_7   VDD  VSS  sg13g2_dlygate4sd3_1
-XD9      hold1_9   hold1_8   VDD  VSS  sg13g2_dlygate4sd3_1
-XD10     hold1_10  hold1_9   VDD  VSS  sg13g2_dlygate4sd3_1
-XD11     hold1_11  hold1_10  VDD  VSS  sg13g2_dlygate4sd3_1
-XD12     hold1     hold1_11  VDD  VSS  sg13g2_dlygate4sd3_1
+* ========================================================================
+* Delays
+* ========================================================================
 
-XD13     hold2_1   P2        VDD  VSS  sg13g2_dlygate4sd3_1
-XD14     hold2_2   hold2_1   VDD  VSS  sg13g2_dlygate4sd3_1
-XD15     hold2_3   hold2_2   VDD  VSS  sg13g2_dlygate4sd3_1
-XD16     hold2_4   hold2_3   VDD  VSS  sg13g2_dlygate4sd3_1
-XD17     hold2_5   hold2_4   VDD  VSS  sg13g2_dlygate4sd3_1
-XD18     hold2_6   hold2_5   VDD  VSS  sg13g2_dlygate4sd3_1
-XD19     hold2_7   hold2_6   VDD  VSS  sg13g2_dlygate4sd3_1
-XD20     hold2_8   hold2_7   VDD  VSS  sg13g2_dlygate4sd3_1
-XD21     hold2_9   hold2_8   VDD  VSS  sg13g2_dlygate4sd3_1
-XD22     hold2_10  hold2_9   VDD  VSS  sg13g2_dlygate4sd3_1
-XD23     hold2_11  hold2_10  VDD  VSS  sg13g2_dlygate4sd3_1
-XD24     hold2     hold2_11  VDD  VSS  sg13g2_dlygate4sd3_1
+* Each delay is one starved inverter into a MOS gate load, then a kit
+* inverter. A gate load tracks the logic over the corners as the kit's
+* delay cells do (ss_105C_1v08 about 2.3 times ff_m40C_1v32), with six
+* devices in place of a chain of delay cells that dominated run time.
+
+* feedback delay of P1 and P2, 2.8 ns at ff_m40C_1v32 for the 3 ns gap
+XN1      slow1     P1        VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.3u   ps=1.3u    ; starved, sets the delay with the load
+XP1      slow1     P1        VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.2p   as=0.2p   pd=1.9u   ps=1.9u    ; matches the fall to the rise
+XL1      VSS       slow1     VSS  VSS  sg13_lv_nmos  w=6u    l=6u     ng=1  ad=1.2p   as=1.2p   pd=6.8u   ps=6.8u    ; gate load, about 0.4 pF
+XL2      VDD       slow1     VDD  VDD  sg13_lv_pmos  w=6u    l=6u     ng=1  ad=1.2p   as=1.2p   pd=6.8u   ps=6.8u    ; gate load for the other half of the swing
+XI5      hold1     slow1     VDD  VSS  sg13g2_inv_1
+
+XN2      slow2     P2        VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.3u   ps=1.3u
+XP2      slow2     P2        VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.2p   as=0.2p   pd=1.9u   ps=1.9u
+XL3      VSS       slow2     VSS  VSS  sg13_lv_nmos  w=6u    l=6u     ng=1  ad=1.2p   as=1.2p   pd=6.8u   ps=6.8u
+XL4      VDD       slow2     VDD  VDD  sg13_lv_pmos  w=6u    l=6u     ng=1  ad=1.2p   as=1.2p   pd=6.8u   ps=6.8u
+XI6      hold2     slow2     VDD  VSS  sg13g2_inv_1
+
+* early-phase lead, 1.3 ns at ff_m40C_1v32
+XN3      slow3     core1     VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.3u   ps=1.3u
+XP3      slow3     core1     VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.2p   as=0.2p   pd=1.9u   ps=1.9u
+XL5      VSS       slow3     VSS  VSS  sg13_lv_nmos  w=4u    l=4u     ng=1  ad=0.8p   as=0.8p   pd=4.8u   ps=4.8u    ; two thirds of the feedback delay
+XL6      VDD       slow3     VDD  VDD  sg13_lv_pmos  w=4u    l=4u     ng=1  ad=0.8p   as=0.8p   pd=4.8u   ps=4.8u
+XI7      late1     slow3     VDD  VSS  sg13g2_inv_1
+
+XN4      slow4     core2     VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.1p   as=0.1p   pd=1.3u   ps=1.3u
+XP4      slow4     core2     VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.2p   as=0.2p   pd=1.9u   ps=1.9u
+XL7      VSS       slow4     VSS  VSS  sg13_lv_nmos  w=4u    l=4u     ng=1  ad=0.8p   as=0.8p   pd=4.8u   ps=4.8u
+XL8      VDD       slow4     VDD  VDD  sg13_lv_pmos  w=4u    l=4u     ng=1  ad=0.8p   as=0.8p   pd=4.8u   ps=4.8u
+XI8      late2     slow4     VDD  VSS  sg13g2_inv_1
 
 * ========================================================================
 * Early and main phases
 * ========================================================================
 
-* The main phase stays high for five delay gates after its early copy
-* falls, to keep 1 ns at the fast corner.
-XD25     late1_1   core1     VDD  VSS  sg13g2_dlygate4sd3_1
-XD26     late1_2   late1_1   VDD  VSS  sg13g2_dlygate4sd3_1
-XD27     late1_3   late1_2   VDD  VSS  sg13g2_dlygate4sd3_1
-XD28     late1_4   late1_3   VDD  VSS  sg13g2_dlygate4sd3_1
-XD29     late1     late1_4   VDD  VSS  sg13g2_dlygate4sd3_1
-
-XD30     late2_1   core2     VDD  VSS  sg13g2_dlygate4sd3_1
-XD31     late2_2   late2_1   VDD  VSS  sg13g2_dlygate4sd3_1
-XD32     late2_3   late2_2   VDD  VSS  sg13g2_dlygate4sd3_1
-XD33     late2_4   late2_3   VDD  VSS  sg13g2_dlygate4sd3_1
-XD34     late2     late2_4   VDD  VSS  sg13g2_dlygate4sd3_1
-
+* The main phase falls one lead delay after its early copy.
 * phase 1
 XI9      main1     core1     late1     VDD  VSS  sg13g2_or2_1
 XI10     early1    core1     late1     VDD  VSS  sg13g2_and2_1
@@ -100,8 +95,11 @@ XI26     P2B       gate2b    VDD  VSS  sg13g2_buf_8
 * ========================================================================
 
 XI27     STRB      end2      VDD  VSS  sg13g2_buf_1
-XI28     done1     core1     VDD  VSS  sg13g2_inv_1
-XI29     CAP       done1     VDD  VSS  sg13g2_buf_1
+
+* The register captures once P2E has joined the bottom plates to the
+* virtual grounds, so the B3 plates, which follow the register, move while
+* their bottom plates are held and never float below VSS.
+XI28     CAP       P2E       VDD  VSS  sg13g2_buf_1
 
 * wire loads
 C1       clk_n     VSS  5f
@@ -110,6 +108,10 @@ C3       core1     VSS  10f
 C4       core2     VSS  10f
 C5       hold1     VSS  5f
 C6       hold2     VSS  5f
+C21      slow1     VSS  5f
+C22      slow2     VSS  5f
+C23      slow3     VSS  5f
+C24      slow4     VSS  5f
 C7       late1     VSS  5f
 C8       late2     VSS  5f
 C9       main1     VSS  20f
@@ -123,6 +125,5 @@ C16      gate1a    VSS  5f
 C17      gate1b    VSS  5f
 C18      gate2a    VSS  5f
 C19      gate2b    VSS  5f
-C20      done1     VSS  5f
 
 .ends clockgen

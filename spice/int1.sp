@@ -67,15 +67,12 @@ XIN4   VGN  V1N  cap_cmim  w=50u  l=50u
 XOTA   VGN  VGP  V1P  V1N  VCM  IBIAS  P1  P2  VDD  VSS  ota1
 
 * wire loads
-CW1    VGP  VSS  60f
-CW2    VGN  VSS  60f
-CW3    V1P  VSS  80f
-CW4    V1N  VSS  80f
-CW5    LP   VSS  30f
-CW6    LN   VSS  30f
-CW7    RP1  VSS  15f
-CW8    RP2  VSS  15f
-CW9    RN1  VSS  15f
-CW10   RN2  VSS  15f
+* Virtual-ground and output wiring is counted in the amplifier file.
+CW1    LP   VSS  30f
+CW2    LN   VSS  30f
+CW3    RP1  VSS  15f
+CW4    RP2  VSS  15f
+CW5    RN1  VSS  15f
+CW6    RN2  VSS  15f
 
 .ends int1

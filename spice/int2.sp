@@ -178,17 +178,14 @@ XIN4   VGN  WN   cap_cmim  w=44.68u  l=44.68u
 XOTA   VGN  VGP  WP   WN   VCM  IBIAS  P1  P2  VDD  VSS  ota2
 
 * wire loads
-CW1    VGP   VSS  150f
-CW2    VGN   VSS  150f
-CW3    WP    VSS  150f
-CW4    WN    VSS  150f
-CW5    LB1P  VSS  40f
-CW6    LB1N  VSS  40f
-CW7    LB2AP VSS  40f
-CW8    LB2AN VSS  40f
-CW9    LB2BP VSS  40f
-CW10   LB2BN VSS  40f
-CW11   Y     VSS  60f
-CW12   YB    VSS  60f
+* Virtual-ground and output wiring is counted in the amplifier file.
+CW1    LB1P  VSS  40f
+CW2    LB1N  VSS  40f
+CW3    LB2AP VSS  40f
+CW4    LB2AN VSS  40f
+CW5    LB2BP VSS  40f
+CW6    LB2BN VSS  40f
+CW7    Y     VSS  60f
+CW8    YB    VSS  60f
 
 .ends int2
