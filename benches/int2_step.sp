@@ -14,7 +14,8 @@ int2_step: second integrator coefficients and settling
 .include ../spice/comparator.sp
 
 .param per=354.31n
-.param t0={2.0u+per}
+.param tc=1.2u
+.param t0={tc+16*per}
 
 * supply, references, bias
 VDD    vdd    0  PWL(0 0 1u {vdd})
@@ -38,9 +39,12 @@ RXP    xps    xp  200
 RXN    xns    xn  200
 
 * clock and phases
-VCLK   clks   0  PULSE(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
+* The clock runs from the end of the supply ramp, and RST_N is released
+* in the P2 before clock 1, so the CMFB loops settle while the integrators
+* are held in reset.
+VCLK   clks   0  PULSE(0 {vdd} {tc} 1n 1n {per/2-1n} {per})
 RCLK   clks   clk  100
-VRST   rsts   0  PWL(0 0 1.5u 0 1.6u {vdd})
+VRST   rsts   0  PWL(0 0 {t0-0.3*per} 0 {t0-0.3*per+1n} {vdd})
 RRST   rsts   rst_n  1k
 XCLK   clk  rst_n  p1  p1e  p2  p2e  p1a  p1b  p2a  p2b  strb  cap  vdd  0  clockgen
 

@@ -7,7 +7,8 @@ mod_dc: whole modulator at +1/4 full scale DC
 .include ../spice/semvoicemod.sp
 
 .param per=354.31n
-.param t0={2.0u+per}
+.param tc=1.2u
+.param t0={tc+16*per}
 .param xin=0.25
 
 * supply ramp and bench references
@@ -28,9 +29,12 @@ RIP    inps   inp  200
 RIN    inns   inn  200
 
 * clock, reset and mode pins
-VCLK   clks   0  PULSE(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
+* The clock runs from the end of the supply ramp, and RST_N is released
+* in the P2 before clock 1, so the CMFB loops settle while the integrators
+* are held in reset.
+VCLK   clks   0  PULSE(0 {vdd} {tc} 1n 1n {per/2-1n} {per})
 RCLK   clks   clk  100
-VRST   rsts   0  PWL(0 0 1.5u 0 1.6u {vdd})
+VRST   rsts   0  PWL(0 0 {t0-0.3*per} 0 {t0-0.3*per+1n} {vdd})
 RRST   rsts   rst_n  1k
 RTST   test   0  1k
 RLVL   level  0  1k
@@ -38,10 +42,10 @@ RLVL   level  0  1k
 XDUT   vdd  0  inp  inn  vrefp  vrefn  vcm  ibias  clk  rst_n  test  level  dout  semvoicemod
 CLD    dout   0  50f
 
-* The whole modulator runs at reltol 1e-3, set here alone, because at the
-* project's 1e-4 a 300-clock run takes several times as long. Its effect on
-* the density is recorded in the design notes.
-.options reltol=1e-3
+* The whole modulator runs at reltol 1e-3 with looser absolute tolerances,
+* set here alone. At the project's tolerances a 300-clock run takes several
+* times as long and stops at random clock edges with "timestep too small".
+.options reltol=1e-3 vntol=1e-4 abstol=1e-10
 .tran 4n {t0+301*per}
 * DOUT is sampled at CLK rising; bit k holds from the CLK fall before it
 .meas tran ones_avg avg v(dout) from={t0+44*per-per/2} to={t0+300*per-per/2}

@@ -16,7 +16,7 @@ XMUX   INP  INN  VREFP  VREFN  TEST  LEVEL  XP  XN  VDD  VSS  testmux
 XCLK   CLK  RST_N  P1  P1E  P2  P2E  P1A  P1B  P2A  P2B  STRB  CAP  VDD  VSS  clockgen
 
 * loop
-XINT1  XP  XN  VREFP  VREFN  Y  YB  V1P  V1N  VCM  IB1  P1  P1E  P2  P2E  VDD  VSS  int1
+XINT1  XP  XN  VREFP  VREFN  Y  YB  V1P  V1N  VCM  IB1  RST_N  P1  P1E  P2  P2E  VDD  VSS  int1
 XINT2  V1P  V1N  XP  XN  VREFP  VREFN  D  CAP  RST_N  Y  YB  WP  WN  VCM  IB2
 +      P1  P1E  P2  P2E  P1A  P1B  P2A  P2B  VDD  VSS  int2
 XCMP   WP  WN  STRB  D  DB  VDD  VSS  comparator

@@ -32,4 +32,25 @@ The first int1 step bench held x at +1/8 of full scale and stepped it once to -1
 
 ## 8. Floating bottom plates were kicked below VSS
 
-The int2 step bench at tt_27C_1v20 gave B1 = 0.991 and B2 = 0.993 but A1 = 0.143, C0 = 0.094, B3 = 0.141 and B4 = 0.091, all low. A record of the bottom plates showed why. Between P1E falling and P2E rising a bottom plate floats, and the turn-off of a bootstrapped top-plate switch, sized for the 12 pF banks, kicks the floating pair down by 0.38 V on the 1.8 pF A1 capacitor and by 0.14 V on a bank. The B3 plates also moved in that gap, when the register captured at the end of P1, and took their bottom plates to -0.53 V. Below VSS the off bottom-plate switch and its junction conduct, and the charge that leaks is a larger share of a small capacitor's charge. Fix so far: the register captures once P2E has joined the bottom plates to the virtual grounds, so the B3 plates never float when they move. Still open: the sampling switches of the small capacitors are to be sized for their own capacitor, and the phase order is to keep every bottom plate held while its top plate moves.
+The int2 step bench at tt_27C_1v20 gave B1 = 0.991 and B2 = 0.993 but A1 = 0.143, C0 = 0.094, B3 = 0.141 and B4 = 0.091, all low. A record of the bottom plates showed why. With the textbook order (bottom plates on the early phases), a bottom plate floats from P1E falling to P2E rising. The turn-off of a bootstrapped top-plate switch, then sized for the 12 pF banks, kicked the floating pair down by 0.38 V on the 1.8 pF A1 capacitor and by 0.14 V on a bank. The B3 plates moved in the same gap, when the register captured at the end of P1, and took their bottom plates to -0.53 V. At P2 start the top plates moved for a further early-phase delay before their bottom plates joined the virtual ground. Below VSS the off bottom-plate switch and its junction conduct, and the charge lost is a larger share of a small capacitor's charge.
+
+Fixes:
+- Every top-plate switch runs on an early phase (P1E, P2E, or a bank phase gated with one), which rises after and falls before the main phase that switches the bottom plates. A bottom plate is thus held whenever its top plate moves. The top switch's turn-off charge lands on the capacitor instead, equal on both sides of a bootstrapped switch, so it cancels differentially.
+- The register captures once P2E has risen, so the B3 plates, which follow the register, move while their bottom plates are held.
+- The bootstrapped switch is 2 um wide instead of 8 um (534 to 749 ohm at ss_m40C_1v08, 12 pF to 0.1% in 62 ns), which cuts its turn-off charge by four.
+
+With the new order the first P1 dragged int1's top plates to -0.38 V, because the outputs rise to VCM with the supply and lift the floating virtual grounds with them through Ci1 (0.64 V at the first clock). Fix: both integrators hold their virtual grounds at VSS while RST_N is low, which is where their common mode settles in operation.
+
+The int1 figures after these fixes are in the README. The int2 figures are recorded there as they stand, and any coefficient still more than 2% off is listed in signoff/pending.
+
+## 9. ota1 gain below 60 dB
+
+ota1's first cut had 47 dB because its NMOS sinks sat in triode and its 0.5 um NMOS cascodes had an intrinsic gain near 20. Longer cascodes (40/2 um) and sinks (24/6 um) gave 55 dB, and the input well tied to VDD, which lifts the fold node's headroom at ss_105C_1v08, kept the pair in saturation. The cut still gives 58.8 dB at tt_27C_1v20 and 54.7 dB at ss_105C_1v08 (ota1_ac, schematic), against the 60 dB of the amplifier budget. The NMOS cascode's intrinsic gain of about 23 at 10 uA sets it. A 3 um cascode reached 59.3 dB at tt but stopped the ss_105C_1v08 run with "timestep too small". Gain boosting or a cascode bias that tracks the sink's saturation voltage is the next step, and the gap is listed in signoff/pending.
+
+## 10. ota2 gain, common-mode reference and power
+
+The sg13_lv NMOS has an Early voltage near 2 V even at L = 2.5 um, so ota2's first cuts gave 44 to 55 dB. Regulated NMOS cascodes, the input well tied to VDD and a wider PMOS reference took it to 70 to 81 dB over the corners. Its switched-capacitor CMFB is proportional, so the reference that it compares against must equal the gate voltage that the fold sinks need. A cascoded replica of a sink, tuned over the corners, brought the output common-mode error from 19 to 32 mV down to 1.6 to 4.7 mV. Holding the CMFB's control node at an absolute voltage in the AC bench put the output common mode 0.3 V off, because the common-mode gain is about 60 dB. The bench therefore holds the settled voltage across the sense capacitors, as the CMFB does at DC. ota2 draws 247 uW at tt_27C_1v20, above the 150 uW of the power budget, because the corrected banks load it with a feedback factor of 0.28 and 9.3 pF in P2 (ota2_ac, schematic).
+
+## 11. Simulation tolerance and run time
+
+At the project's tolerances (reltol 1e-4) a whole-modulator transient took about 16 s a clock, and at reltol 1e-3 it stopped at clock edges with "timestep too small" at the reference pins, at a time that moved with every tolerance change. The whole-modulator decks therefore run at reltol 1e-3 with vntol 1e-4 and abstol 1e-10. The time T of one 300-clock run is recorded in the README and lies well over the 6-minute aim, which is listed in signoff/pending.
