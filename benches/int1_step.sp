@@ -59,15 +59,15 @@ XCMP   v1p  v1n  strb  d  db  vdd  0  comparator
 XREG   y  yb  cap  d  rst_n  vdd  0  sg13g2_dfrbp_1
 
 * next stage: int2's A1 sampling network
-XSA1P  v1p  la1p  p1e  vdd  0  bootswitch
-XSA1N  v1n  la1n  p1e  vdd  0  bootswitch
-XSA1S  la1p  la1n  p2e  vdd  0  bootswitch
+XSA1P  v1p  la1p  p1   vdd  0  bootswitch
+XSA1N  v1n  la1n  p1   vdd  0  bootswitch
+XSA1S  la1p  la1n  p2   vdd  0  bootswitch
 XCA1P  ra1p  la1p  cap_cmim  w=34.6u  l=34.6u
 XCA1N  ra1n  la1n  cap_cmim  w=34.6u  l=34.6u
-XBA1P  ra1p  p1   0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XBA1N  ra1n  p1   0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XTA1P  ra1p  p2   0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XTA1N  ra1n  p2   0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XBA1P  ra1p  p1e  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XBA1N  ra1n  p1e  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XTA1P  ra1p  p2e  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XTA1N  ra1n  p2e  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 
 .tran 4n {t0+43*per}
 .control

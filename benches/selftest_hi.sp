@@ -71,10 +71,8 @@ RCNT   count  0  1meg
 * ---------------------------------------------------------------------------
 * Clock 1 is the CLK rise at t0 and clock 300 the rise at t0+299*per.
 .save v(count)
-* The whole modulator runs at reltol 1e-3 with looser absolute tolerances,
-* set here alone. At the project's tolerances a 300-clock run takes several
-* times as long and stops at random clock edges with "timestep too small".
-.options reltol=1e-3 vntol=1e-4 abstol=1e-10
+* The project's tolerances (reltol 1e-4) are kept. Looser ones made the run
+* stop at clock edges with "timestep too small" (design notes).
 .tran 4n {t0+301*per}
 .meas tran count find v(count) at={t0+300.5*per}
 .end

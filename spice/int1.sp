@@ -15,16 +15,16 @@
 * ------------------------------------------------------------------------
 * Input sampling, P1
 * ------------------------------------------------------------------------
-XSIP   XP   LP   P1E  VDD  VSS  bootswitch
-XSIN   XN   LN   P1E  VDD  VSS  bootswitch
+XSIP   XP   LP   P1   VDD  VSS  bootswitch
+XSIN   XN   LN   P1   VDD  VSS  bootswitch
 
 * ------------------------------------------------------------------------
 * DAC levels, P2, from the output register
 * ------------------------------------------------------------------------
-XGPP   GPP  P2E  Y    VDD  VSS  sg13g2_nand2_1
-XGPN   GPN  P2E  YB   VDD  VSS  sg13g2_and2_1
-XGNP   GNP  P2E  YB   VDD  VSS  sg13g2_nand2_1
-XGNN   GNN  P2E  Y    VDD  VSS  sg13g2_and2_1
+XGPP   GPP  P2   Y    VDD  VSS  sg13g2_nand2_1
+XGPN   GPN  P2   YB   VDD  VSS  sg13g2_and2_1
+XGNP   GNP  P2   YB   VDD  VSS  sg13g2_nand2_1
+XGNN   GNN  P2   Y    VDD  VSS  sg13g2_and2_1
 
 XDPP   LP   GPP  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XDPN   LP   GPN  VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -39,18 +39,15 @@ XCP2   RP2  LP   cap_cmim  w=22.3u  l=22.3u
 XCN1   RN1  LN   cap_cmim  w=22.3u  l=22.3u
 XCN2   RN2  LN   cap_cmim  w=22.3u  l=22.3u
 
-* bottom-plate switches, VSS in P1 and virtual ground in P2
-* Top plates switch on the early phases, which rise after and fall before
-* the main phases that switch the bottom plates, so a bottom plate is held
-* whenever its top plate moves and never floats below VSS.
-XBP1   RP1  P1   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XBP2   RP2  P1   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XBN1   RN1  P1   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XBN2   RN2  P1   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTP1   RP1  P2   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTP2   RP2  P2   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTN1   RN1  P2   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTN2   RN2  P2   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* bottom-plate switches: VSS on P1E, virtual ground on P2E
+XBP1   RP1  P1E  VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XBP2   RP2  P1E  VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XBN1   RN1  P1E  VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XBN2   RN2  P1E  VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XTP1   RP1  P2E  VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XTP2   RP2  P2E  VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XTN1   RN1  P2E  VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XTN2   RN2  P2E  VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * ------------------------------------------------------------------------
 * Integrating capacitors, 15 pF a side
@@ -65,18 +62,17 @@ XIN3   VGN  V1N  cap_cmim  w=50u  l=50u
 XIN4   VGN  V1N  cap_cmim  w=50u  l=50u
 
 * ------------------------------------------------------------------------
-* Virtual-ground reset
+* Virtual-ground and output reset
 * ------------------------------------------------------------------------
 * The outputs rise to VCM with the supply and lift the floating virtual
-* grounds with them through Ci1. The virtual grounds are held at VSS while
-* RST_N is low, which is where their common mode settles in operation, so
-* the first bottom-plate switching cannot drag a top plate below VSS. The
-* outputs are shorted together at the same time, so that the amplifier,
-* open loop with both inputs grounded, cannot charge Ci1 to a rail.
+* grounds with them through the integrating capacitors. While RST_N is low
+* the virtual grounds are held at VSS, where their common mode settles in
+* operation, and the outputs are shorted together, so the amplifier, open
+* loop with both inputs grounded, cannot charge its capacitors to a rail.
 XRSI   RSTB  RST_N  VDD  VSS  sg13g2_inv_1
 XRSP   VGP   RSTB   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XRSN   VGN   RSTB   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XRSO   V1P   V1N   RSTB  VDD  VSS  bootswitch
+XRSO   V1P  V1N   RSTB  VDD  VSS  bootswitch
 
 * ------------------------------------------------------------------------
 * Amplifier

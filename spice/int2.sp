@@ -10,10 +10,6 @@
 * they move is the change of y between the P1 and P2 samples. Mid-rail
 * plates are shorted side to side in P2 in place of a VCM switch, which
 * gives the same differential charge and none in common mode.
-* Top plates switch on the early phases (P1E, P2E and the bank phases
-* gated with them), which rise after and fall before the main phases that
-* switch the bottom plates. A bottom plate is thus held whenever its top
-* plate moves and never floats below VSS.
 
 .include bootswitch.sp
 .include ota2.sp
@@ -31,48 +27,44 @@ XBYB   YB   YQN  VDD  VSS  sg13g2_buf_2
 * ------------------------------------------------------------------------
 * Local phase logic
 * ------------------------------------------------------------------------
-XP1N   P1N  P1E  VDD  VSS  sg13g2_inv_1
-XS1A   S1A  P1A  P1E  VDD  VSS  sg13g2_and2_1
-XS1B   S1B  P1B  P1E  VDD  VSS  sg13g2_and2_1
-XS2A   S2A  P2A  P2E  VDD  VSS  sg13g2_and2_1
-XS2B   S2B  P2B  P2E  VDD  VSS  sg13g2_and2_1
-XGPP   GPP  P2E  Y    VDD  VSS  sg13g2_nand2_1
-XGPN   GPN  P2E  YB   VDD  VSS  sg13g2_and2_1
-XGNP   GNP  P2E  YB   VDD  VSS  sg13g2_nand2_1
-XGNN   GNN  P2E  Y    VDD  VSS  sg13g2_and2_1
+XP1N   P1N  P1   VDD  VSS  sg13g2_inv_1
+XGPP   GPP  P2   Y    VDD  VSS  sg13g2_nand2_1
+XGPN   GPN  P2   YB   VDD  VSS  sg13g2_and2_1
+XGNP   GNP  P2   YB   VDD  VSS  sg13g2_nand2_1
+XGNN   GNN  P2   Y    VDD  VSS  sg13g2_and2_1
 
 * ------------------------------------------------------------------------
 * A1 path, 1.8 pF, samples v1
 * ------------------------------------------------------------------------
-XSA1P  V1P   LA1P  P1E   VDD  VSS  bootswitch
-XSA1N  V1N   LA1N  P1E   VDD  VSS  bootswitch
-XSA1S  LA1P  LA1N  P2E   VDD  VSS  bootswitch
+XSA1P  V1P   LA1P  P1   VDD  VSS  bootswitch
+XSA1N  V1N   LA1N  P1   VDD  VSS  bootswitch
+XSA1S  LA1P  LA1N  P2   VDD  VSS  bootswitch
 XCA1P  RA1P  LA1P  cap_cmim  w=34.6u  l=34.6u
 XCA1N  RA1N  LA1N  cap_cmim  w=34.6u  l=34.6u
-XBA1P  RA1P  P1    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XBA1N  RA1N  P1    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTA1P  RA1P  P2    VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTA1N  RA1N  P2    VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XBA1P  RA1P  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XBA1N  RA1N  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XTA1P  RA1P  P2E   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XTA1N  RA1N  P2E   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * ------------------------------------------------------------------------
 * C0 path, 1.2 pF, delayed feed-forward of x
 * ------------------------------------------------------------------------
-XSC0P  XP    LC0P  P1E   VDD  VSS  bootswitch
-XSC0N  XN    LC0N  P1E   VDD  VSS  bootswitch
-XSC0S  LC0P  LC0N  P2E   VDD  VSS  bootswitch
+XSC0P  XP    LC0P  P1   VDD  VSS  bootswitch
+XSC0N  XN    LC0N  P1   VDD  VSS  bootswitch
+XSC0S  LC0P  LC0N  P2   VDD  VSS  bootswitch
 XCC0P  RC0P  LC0P  cap_cmim  w=28.25u  l=28.25u
 XCC0N  RC0N  LC0N  cap_cmim  w=28.25u  l=28.25u
-XBC0P  RC0P  P1    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XBC0N  RC0N  P1    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTC0P  RC0P  P2    VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTC0N  RC0N  P2    VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XBC0P  RC0P  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XBC0N  RC0N  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XTC0P  RC0P  P2E   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XTC0N  RC0N  P2E   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * ------------------------------------------------------------------------
 * B1 bank, 12 pF, +w[n-1] on every clock
 * ------------------------------------------------------------------------
-XSB1P  WP    LB1P  P1E   VDD  VSS  bootswitch
-XSB1N  WN    LB1N  P1E   VDD  VSS  bootswitch
-XSB1S  LB1P  LB1N  P2E   VDD  VSS  bootswitch
+XSB1P  WP    LB1P  P1   VDD  VSS  bootswitch
+XSB1N  WN    LB1N  P1   VDD  VSS  bootswitch
+XSB1S  LB1P  LB1N  P2   VDD  VSS  bootswitch
 XCB1P1 RB1P  LB1P  cap_cmim  w=44.68u  l=44.68u
 XCB1P2 RB1P  LB1P  cap_cmim  w=44.68u  l=44.68u
 XCB1P3 RB1P  LB1P  cap_cmim  w=44.68u  l=44.68u
@@ -81,17 +73,17 @@ XCB1N1 RB1N  LB1N  cap_cmim  w=44.68u  l=44.68u
 XCB1N2 RB1N  LB1N  cap_cmim  w=44.68u  l=44.68u
 XCB1N3 RB1N  LB1N  cap_cmim  w=44.68u  l=44.68u
 XCB1N4 RB1N  LB1N  cap_cmim  w=44.68u  l=44.68u
-XBB1P  RB1P  P1    VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u   ; 12 pF settles in a few ns
-XBB1N  RB1N  P1    VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
-XTB1P  RB1P  P2    VGP  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u   ; well below the OTA's own time constant
-XTB1N  RB1N  P2    VGN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
+XBB1P  RB1P  P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u   ; 12 pF settles in a few ns
+XBB1N  RB1N  P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
+XTB1P  RB1P  P2E   VGP  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u   ; well below the OTA's own time constant
+XTB1N  RB1N  P2E   VGN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
 
 * ------------------------------------------------------------------------
 * B2 bank a, 12 pF, samples -w on even P1, transfers on odd P2
 * ------------------------------------------------------------------------
-XSB2AP WN    LB2AP  S1A  VDD  VSS  bootswitch
-XSB2AN WP    LB2AN  S1A  VDD  VSS  bootswitch
-XSB2AS LB2AP LB2AN  S2B  VDD  VSS  bootswitch
+XSB2AP WN    LB2AP  P1A  VDD  VSS  bootswitch
+XSB2AN WP    LB2AN  P1A  VDD  VSS  bootswitch
+XSB2AS LB2AP LB2AN  P2B  VDD  VSS  bootswitch
 XC2AP1 RB2AP LB2AP  cap_cmim  w=44.68u  l=44.68u
 XC2AP2 RB2AP LB2AP  cap_cmim  w=44.68u  l=44.68u
 XC2AP3 RB2AP LB2AP  cap_cmim  w=44.68u  l=44.68u
@@ -100,17 +92,17 @@ XC2AN1 RB2AN LB2AN  cap_cmim  w=44.68u  l=44.68u
 XC2AN2 RB2AN LB2AN  cap_cmim  w=44.68u  l=44.68u
 XC2AN3 RB2AN LB2AN  cap_cmim  w=44.68u  l=44.68u
 XC2AN4 RB2AN LB2AN  cap_cmim  w=44.68u  l=44.68u
-XBB2AP RB2AP P1    VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u   ; grounds again while holding, a no-op
-XBB2AN RB2AN P1    VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
+XBB2AP RB2AP P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u   ; grounds again while holding, a no-op
+XBB2AN RB2AN P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
 XTB2AP RB2AP P2B   VGP  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
 XTB2AN RB2AN P2B   VGN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
 
 * ------------------------------------------------------------------------
 * B2 bank b, 12 pF, samples -w on odd P1, transfers on even P2
 * ------------------------------------------------------------------------
-XSB2BP WN    LB2BP  S1B  VDD  VSS  bootswitch
-XSB2BN WP    LB2BN  S1B  VDD  VSS  bootswitch
-XSB2BS LB2BP LB2BN  S2A  VDD  VSS  bootswitch
+XSB2BP WN    LB2BP  P1B  VDD  VSS  bootswitch
+XSB2BN WP    LB2BN  P1B  VDD  VSS  bootswitch
+XSB2BS LB2BP LB2BN  P2A  VDD  VSS  bootswitch
 XC2BP1 RB2BP LB2BP  cap_cmim  w=44.68u  l=44.68u
 XC2BP2 RB2BP LB2BP  cap_cmim  w=44.68u  l=44.68u
 XC2BP3 RB2BP LB2BP  cap_cmim  w=44.68u  l=44.68u
@@ -119,8 +111,8 @@ XC2BN1 RB2BN LB2BN  cap_cmim  w=44.68u  l=44.68u
 XC2BN2 RB2BN LB2BN  cap_cmim  w=44.68u  l=44.68u
 XC2BN3 RB2BN LB2BN  cap_cmim  w=44.68u  l=44.68u
 XC2BN4 RB2BN LB2BN  cap_cmim  w=44.68u  l=44.68u
-XBB2BP RB2BP P1    VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
-XBB2BN RB2BN P1    VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
+XBB2BP RB2BP P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
+XBB2BN RB2BN P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
 XTB2BP RB2BP P2A   VGP  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
 XTB2BN RB2BN P2A   VGN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
 
@@ -133,10 +125,10 @@ XD3NP  LB3N  Y    VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.
 XD3NN  LB3N  Y    VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XCB3P  RB3P  LB3P  cap_cmim  w=34.6u  l=34.6u
 XCB3N  RB3N  LB3N  cap_cmim  w=34.6u  l=34.6u
-XBB3P  RB3P  P1    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XBB3N  RB3N  P1    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTB3P  RB3P  P2    VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTB3N  RB3N  P2    VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XBB3P  RB3P  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XBB3N  RB3N  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XTB3P  RB3P  P2E   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XTB3N  RB3N  P2E   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * ------------------------------------------------------------------------
 * B4, two 0.6 pF halves with opposite P1 levels, DAC level in P2
@@ -146,10 +138,10 @@ XTB3N  RB3N  P2    VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.3
 XD4APH LB4AP P1N  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XD4APP LB4AP GPP  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XD4APN LB4AP GPN  VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XD4BPL LB4BP P1E   VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XD4BPL LB4BP P1   VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XD4BPP LB4BP GPP  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XD4BPN LB4BP GPN  VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XD4ANL LB4AN P1E   VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XD4ANL LB4AN P1   VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XD4ANP LB4AN GNP  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XD4ANN LB4AN GNN  VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XD4BNH LB4BN P1N  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
@@ -159,14 +151,14 @@ XC4AP  RB4AP LB4AP  cap_cmim  w=19.95u  l=19.95u
 XC4BP  RB4BP LB4BP  cap_cmim  w=19.95u  l=19.95u
 XC4AN  RB4AN LB4AN  cap_cmim  w=19.95u  l=19.95u
 XC4BN  RB4BN LB4BN  cap_cmim  w=19.95u  l=19.95u
-XB4AP  RB4AP P1    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XB4BP  RB4BP P1    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XB4AN  RB4AN P1    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XB4BN  RB4BN P1    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XT4AP  RB4AP P2    VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XT4BP  RB4BP P2    VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XT4AN  RB4AN P2    VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XT4BN  RB4BN P2    VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XB4AP  RB4AP P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XB4BP  RB4BP P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XB4AN  RB4AN P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XB4BN  RB4BN P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XT4AP  RB4AP P2E   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XT4BP  RB4BP P2E   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XT4AN  RB4AN P2E   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XT4BN  RB4BN P2E   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * ------------------------------------------------------------------------
 * Integrating capacitors, 12 pF a side
@@ -181,12 +173,17 @@ XIN3   VGN  WN   cap_cmim  w=44.68u  l=44.68u
 XIN4   VGN  WN   cap_cmim  w=44.68u  l=44.68u
 
 * ------------------------------------------------------------------------
-* Virtual-ground and output reset, as in int1
+* Virtual-ground and output reset
 * ------------------------------------------------------------------------
+* The outputs rise to VCM with the supply and lift the floating virtual
+* grounds with them through the integrating capacitors. While RST_N is low
+* the virtual grounds are held at VSS, where their common mode settles in
+* operation, and the outputs are shorted together, so the amplifier, open
+* loop with both inputs grounded, cannot charge its capacitors to a rail.
 XRSI   RSTB  RST_N  VDD  VSS  sg13g2_inv_1
 XRSP   VGP   RSTB   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XRSN   VGN   RSTB   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XRSO   WP   WN   RSTB  VDD  VSS  bootswitch
+XRSO   WP   WN    RSTB  VDD  VSS  bootswitch
 
 * ------------------------------------------------------------------------
 * Amplifier

@@ -32,16 +32,13 @@ The first int1 step bench held x at +1/8 of full scale and stepped it once to -1
 
 ## 8. Floating bottom plates were kicked below VSS
 
-The int2 step bench at tt_27C_1v20 gave B1 = 0.991 and B2 = 0.993 but A1 = 0.143, C0 = 0.094, B3 = 0.141 and B4 = 0.091, all low. A record of the bottom plates showed why. With the textbook order (bottom plates on the early phases), a bottom plate floats from P1E falling to P2E rising. The turn-off of a bootstrapped top-plate switch, then sized for the 12 pF banks, kicked the floating pair down by 0.38 V on the 1.8 pF A1 capacitor and by 0.14 V on a bank. The B3 plates moved in the same gap, when the register captured at the end of P1, and took their bottom plates to -0.53 V. At P2 start the top plates moved for a further early-phase delay before their bottom plates joined the virtual ground. Below VSS the off bottom-plate switch and its junction conduct, and the charge lost is a larger share of a small capacitor's charge.
+The int2 step bench at tt_27C_1v20 gave B1 = 0.991 and B2 = 0.993 but A1 = 0.143, C0 = 0.094, B3 = 0.141 and B4 = 0.091, all low. A record of the bottom plates showed why. A bottom plate floats from P1E falling to P2E rising. The turn-off of a bootstrapped top-plate switch, then sized for the 12 pF banks, kicked the floating pair down by 0.38 V on the 1.8 pF A1 capacitor and by 0.14 V on a bank. The B3 plates moved in the same gap, when the register captured at the end of P1, and took their bottom plates to -0.53 V. Below VSS the off bottom-plate switch and its junction conduct, and the charge lost is a larger share of a small capacitor's charge.
 
-Fixes:
-- Every top-plate switch runs on an early phase (P1E, P2E, or a bank phase gated with one), which rises after and falls before the main phase that switches the bottom plates. A bottom plate is thus held whenever its top plate moves. The top switch's turn-off charge lands on the capacitor instead, equal on both sides of a bootstrapped switch, so it cancels differentially.
-- The register captures once P2E has risen, so the B3 plates, which follow the register, move while their bottom plates are held.
+Fixes in the design:
+- The register captures once P2E has risen, so the B3 plates, which follow the register, move while their bottom plates are held. B3 then read 0.151 (int2_step, tt_27C_1v20, schematic).
 - The bootstrapped switch is 2 um wide instead of 8 um (534 to 749 ohm at ss_m40C_1v08, 12 pF to 0.1% in 62 ns), which cuts its turn-off charge by four.
 
-With the new order the first P1 dragged int1's top plates to -0.38 V, because the outputs rise to VCM with the supply and lift the floating virtual grounds with them through Ci1 (0.64 V at the first clock). Fix: both integrators hold their virtual grounds at VSS while RST_N is low, which is where their common mode settles in operation.
-
-The int1 figures after these fixes are in the README. The int2 figures are recorded there as they stand, and any coefficient still more than 2% off is listed in signoff/pending.
+Tried and withdrawn: every top-plate switch on the early phases and every bottom-plate switch on the main phases, so that a bottom plate is held whenever its top plate moves. The whole-modulator transient then stopped with "timestep too small" within the first clocks (note 12), so the textbook order was restored. A1, C0 and B4 therefore remain about 5 to 9% low and B1, B2 about 1% low, which is listed in signoff/pending. Sampling switches sized for their own capacitor, or bottom plates sampled above VSS, are the next steps.
 
 ## 9. ota1 gain below 60 dB
 
@@ -51,6 +48,10 @@ ota1's first cut had 47 dB because its NMOS sinks sat in triode and its 0.5 um N
 
 The sg13_lv NMOS has an Early voltage near 2 V even at L = 2.5 um, so ota2's first cuts gave 44 to 55 dB. Regulated NMOS cascodes, the input well tied to VDD and a wider PMOS reference took it to 70 to 81 dB over the corners. Its switched-capacitor CMFB is proportional, so the reference that it compares against must equal the gate voltage that the fold sinks need. A cascoded replica of a sink, tuned over the corners, brought the output common-mode error from 19 to 32 mV down to 1.6 to 4.7 mV. Holding the CMFB's control node at an absolute voltage in the AC bench put the output common mode 0.3 V off, because the common-mode gain is about 60 dB. The bench therefore holds the settled voltage across the sense capacitors, as the CMFB does at DC. ota2 draws 247 uW at tt_27C_1v20, above the 150 uW of the power budget, because the corrected banks load it with a feedback factor of 0.28 and 9.3 pF in P2 (ota2_ac, schematic).
 
-## 11. Simulation tolerance and run time
+## 11. Start-up
 
-At the project's tolerances (reltol 1e-4) a whole-modulator transient took about 16 s a clock, and at reltol 1e-3 it stopped at clock edges with "timestep too small" at the reference pins, at a time that moved with every tolerance change. The whole-modulator decks therefore run at reltol 1e-3 with vntol 1e-4 and abstol 1e-10. The time T of one 300-clock run is recorded in the README and lies well over the 6-minute aim, which is listed in signoff/pending.
+At power-up the amplifier outputs rise towards VCM and lift the floating virtual grounds with them through the integrating capacitors (0.64 V on int1's at the first clock), and the switched-capacitor CMFB cannot settle before the clock runs. Both integrators therefore hold their virtual grounds at VSS and short their outputs together while RST_N is low, and the benches run the clock from the end of the supply ramp and release RST_N 16 clocks later, in the P2 before clock 1. The CMFB loops settle during reset while the integrators hold zero.
+
+## 12. The whole-modulator transient stops with "timestep too small"
+
+No 300-clock transient of the whole modulator has completed yet. At the project's tolerances (reltol 1e-4) a run takes about 16 s a clock, so about 80 minutes. At reltol 1e-3, with or without looser vntol and abstol, with 1 nF on the reference pins, with reltol 5e-4, trapezoidal integration, gmin 1e-10 or maxord 2, runs stopped with "timestep too small" at a clock edge between 1.7 us and 9.2 us, each time at a node fed from a bench source through a resistor (VREFP, VCM, INP). Driving the references directly moved the stop to INP. The int1 step bench, with int1, the clock generator, the comparator and the register, runs to the end. A run with the bootstrapped switches replaced by ideal switches passed the point where the transistor run stopped, so the bootstrapped switch is the main suspect. The run time T of one 300-clock transient is therefore not yet known; the estimate from the clocks that ran is about 35 minutes at reltol 1e-3 and about 80 minutes at 1e-4, well over the 6-minute aim. Both are listed in signoff/pending.
