@@ -17,7 +17,7 @@ XMRB   IBIAS  IBIAS  RA     RA     sg13_lv_pmos  w=32u     l=0.4u  ng=4  ad=4.8p
 
 * sink replica, sets the CMFB reference
 XMVP   VREF   IBIAS  VDD    VDD    sg13_lv_pmos  w=3.2u    l=4u    ng=1  ad=0.6p   as=0.6p   pd=6.8u   ps=6.8u    ; 1 uA
-XMVN   VREF   VREF   VSS    VSS    sg13_lv_nmos  w=1.45u   l=6u    ng=1  ad=0.4p   as=0.4p   pd=3.6u   ps=3.6u    ; tuned so VREF matches the sink gate
+XMVN   VREF   VREF   VSS    VSS    sg13_lv_nmos  w=1.5u    l=6u    ng=1  ad=0.4p   as=0.4p   pd=3.6u   ps=3.6u    ; tuned so VREF matches the sink gate
 
 * NMOS cascode gate
 XMZP   BCN    IBIAS  VDD    VDD    sg13_lv_pmos  w=3.2u    l=4u    ng=1  ad=0.6p   as=0.6p   pd=6.8u   ps=6.8u    ; 1 uA

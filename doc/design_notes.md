@@ -44,6 +44,8 @@ Tried and withdrawn: every top-plate switch on the early phases and every bottom
 
 ota1's first cut had 47 dB because its NMOS sinks sat in triode and its 0.5 um NMOS cascodes had an intrinsic gain near 20. Longer cascodes (40/2 um) and sinks (24/6 um) gave 55 dB, and the input well tied to VDD, which lifts the fold node's headroom at ss_105C_1v08, kept the pair in saturation. The cut still gives 58.8 dB at tt_27C_1v20 and 54.7 dB at ss_105C_1v08 (ota1_ac, schematic), against the 60 dB of the amplifier budget. The NMOS cascode's intrinsic gain of about 23 at 10 uA sets it. A 3 um cascode reached 59.3 dB at tt but stopped the ss_105C_1v08 run with "timestep too small". Gain boosting or a cascode bias that tracks the sink's saturation voltage is the next step, and the gap is listed in signoff/pending.
 
+The ota1_ac run at ss_m40C_1v08 stopped on its own check with an output common mode 10.1 mV from VCM. ota1's CMFB is proportional, so its reference replica sets the common-mode error. Widening the replica diode from 1.45 um to 1.5 um moved the errors to between -7.2 mV and +6.9 mV over the four corners (ota1_ac, schematic), and every ota1 row is now met there. The margin is small, and the mismatch of the replica is not yet simulated.
+
 ## 10. ota2 gain, common-mode reference and power
 
 The sg13_lv NMOS has an Early voltage near 2 V even at L = 2.5 um, so ota2's first cuts gave 44 to 55 dB. Regulated NMOS cascodes, the input well tied to VDD and a wider PMOS reference took it to 70 to 81 dB over the corners. Its switched-capacitor CMFB is proportional, so the reference that it compares against must equal the gate voltage that the fold sinks need. A cascoded replica of a sink, tuned over the corners, brought the output common-mode error from 19 to 32 mV down to 1.6 to 4.7 mV. Holding the CMFB's control node at an absolute voltage in the AC bench put the output common mode 0.3 V off, because the common-mode gain is about 60 dB. The bench therefore holds the settled voltage across the sense capacitors, as the CMFB does at DC. ota2 draws 247 uW at tt_27C_1v20, above the 150 uW of the power budget, because the corrected banks load it with a feedback factor of 0.28 and 9.3 pF in P2 (ota2_ac, schematic).
