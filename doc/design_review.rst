@@ -47,10 +47,11 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
        a DAC reading the latch while DOUT reads the register skews the
        self-test count.
      - serious
-     - The register captures as P1 ends, about 170 ns after the strobe, and
-       int1's DAC, B3, B4 and DOUT all read it.
+     - The register captures as P2E rises, 182 to 189 ns after the strobe,
+       and int1's DAC, B3, B4 and DOUT all read it.
      - ``comparator`` prints ``t_decide_ns`` at 1 mV, ``clockgen`` prints
-       ``strobe_to_capture_ns``, ``mod_dc`` runs at every corner.
+       ``strobe_to_capture_ns``. ``mod_dc`` at every corner does not yet run
+       to the end (pending).
    * - 4
      - ota2 at 50 dB of gain moves two NTF zeros to about 31 kHz.
      - serious
@@ -88,8 +89,9 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - CI time did not close at the plan's T.
      - moderate
      - T must stay under 6 minutes, and faults aim at short benches.
-     - CI prints the CPU minutes of each run. T is recorded in the README
-       and is over the aim (pending).
+     - CI prints the CPU minutes of each run. No 300-clock run has
+       completed yet, so T is not measured, and the clocks that ran put it
+       far over the aim (pending).
    * - 10
      - One 12 pF bank per P2 cannot deliver both w[n-1] and -w[n-2], since
        a bank gives up its charge when transferred. Correcting it lowers
@@ -136,4 +138,4 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - Every mid-rail switch is the bootstrapped ``bootswitch``. Bottom-plate
        switches sit at VSS.
      - ``switch`` at ss_m40C_1v08 prints the on-resistance at 0.3, 0.6 and
-       0.9 V and the settling time of 12 pF.
+       0.9 V (534 to 749 ohm) and the settling time of 12 pF to 0.1% (62 ns).

@@ -26,13 +26,44 @@ The figure shows the signal path and the blocks of the top level (spice/semvoice
   IBIAS      --> [ bias ]      5 uA to each OTA
 ```
 
+RST_N resets the bank divider, the output register and both integrators, whose virtual grounds are held at VSS and whose outputs are shorted together. The clock must run while RST_N is low for the switched-capacitor CMFB loops to settle; the benches hold it low for 16 clocks after the supply ramp.
+
 ## 2. Results
 
-The table lists the figures of the first transistor cut, each with the run that made it and its view. All come from schematic transistors with estimated wire loads; no block is drawn yet, and no figure comes from the model. Corners other than the typical one are recorded as they stand in the CI log.
+The table lists the figures of the first transistor cut. Every figure below comes from schematic transistors with estimated wire loads, run with `signoff sim` on 2026-12-22 and 2026-12-23 at the corners named; none comes from the model or from an extracted layout. Where four corners were run, the worst value is given with its corner.
 
-RESULTS_TABLE
+| figure | value | limit or aim | run (bench, corners) |
+|---|---|---|---|
+| ones density at +1/4 full scale, tt_27C_1v20 | not measured (see below) | 0.605 to 0.645 | mod_dc, tt_27C_1v20 |
+| ota1 unity-gain frequency, P1 load | 15.4 MHz at ss_105C_1v08 (30.2 MHz at ff_m40C_1v32) | at least 15 MHz | ota1_ac, four corners |
+| ota1 phase margin, lower of P1 and P2 | 91.8 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
+| ota1 common-mode phase margin | 67.2 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
+| ota1 DC gain | 54.7 dB at ss_105C_1v08 (58.8 dB at tt_27C_1v20) | 60 dB (budget) | ota1_ac, four corners |
+| ota1 output common-mode error | -7.2 to +6.9 mV | within 10 mV | ota1_ac, four corners |
+| ota1 input noise, 20 Hz to 24 kHz (estimate from .noise) | 12.9 uV rms at ss_105C_1v08 | below 13 uV (budget) | ota1_ac, four corners |
+| ota1 power | 58.6 uW at tt_27C_1v20 | 60 uW (budget) | ota1_ac |
+| ota2 phase margin, lower of P1 and P2 | 99.3 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
+| ota2 common-mode phase margin | 89.6 deg at ss_m40C_1v08 | at least 55 deg | ota2_ac, four corners |
+| ota2 DC gain | 69.9 dB at ss_105C_1v08 | at least 60 dB (budget) | ota2_ac, four corners |
+| ota2 P2 settling error (single-pole estimate) | 1.33% at ss_105C_1v08 | 1% (budget) | ota2_ac, four corners |
+| ota2 power | 246.6 uW at tt_27C_1v20 | 150 uW (budget) | ota2_ac |
+| int1 A0 and B0 | 0.0982 and 0.0993 at ss_105C_1v08 | 0.1 within 2% | int1_step, four corners |
+| int2 B1, B2, A1, C0, B3, B4 | 0.988, 0.989, 0.143, 0.095, 0.151, 0.091 | 1, 1, 0.15, 0.1, 0.15, 0.1 | int2_step, tt_27C_1v20 |
+| int2 settling residual in the last 1/16 of P2 | 1.12% | | int2_step, tt_27C_1v20 |
+| comparator decision time at 1 mV | 1.92 ns at ss_m40C_1v08 | within 100 ns | comparator, four corners |
+| non-overlap of P1 and P2 | 3.41 ns at ff_m40C_1v32, 8.19 ns at ss_m40C_1v08 | 3 to 10 ns | clockgen, four corners |
+| early phase lead | 1.47 ns at ff_m40C_1v32 | at least 1 ns | clockgen, four corners |
+| strobe to capture | 182.1 ns at ff_m40C_1v32 | | clockgen, four corners |
+| clock generator power | 43.2 uW at tt_27C_1v20 | 40 uW with drivers and register (budget) | clockgen |
+| bootstrapped switch on-resistance at 0.3, 0.6, 0.9 V | 534, 632, 749 ohm | 12 pF to 0.1% within 150 ns (62 ns) | switch, ss_m40C_1v08 |
+| test levels | +/-0.250 of full scale, sampled within 0.29 mV | +/-1/4 full scale | testmux, four corners |
+| counter bench failures, unknown outputs after reset | 0, 0 | 0, 0 | counter_tb (Icarus) |
 
-T, the CPU time of one 300-clock whole-modulator transient on one thread, is T_FIGURE. The aim is under 6 minutes, so T is listed as open in signoff/pending. CI prints the CPU minutes of every bench run.
+The int1 and int2 step runs were made before ota1's CMFB reference replica was widened from 1.45 um to 1.5 um, which moves ota1's output common mode by a few millivolts and leaves the rest of the netlist unchanged.
+
+The whole-modulator transient has not yet run to the end: every 300-clock run so far has stopped with "timestep too small" at a clock edge, so the ones density, the supply power and the self-test counts are not measured yet (doc/design_notes.md, section 12). The rows that are not met are listed in signoff/pending with their reasons.
+
+T, the CPU time of one 300-clock whole-modulator transient on one thread, is not measured yet, because no such run has completed. The clocks that ran took about 16 s each at the project's tolerances, which puts T near 80 minutes against the aim of 6 minutes, and T is listed as open in signoff/pending. CI prints the CPU minutes of every bench run.
 
 ## 3. Setting up and running
 
