@@ -56,4 +56,15 @@ At power-up the amplifier outputs rise towards VCM and lift the floating virtual
 
 ## 12. The whole-modulator transient stops with "timestep too small"
 
-No 300-clock transient of the whole modulator has completed yet. At the project's tolerances (reltol 1e-4) a run takes about 16 s a clock, so about 80 minutes. At reltol 1e-3, with or without looser vntol and abstol, with 1 nF on the reference pins, with reltol 5e-4, trapezoidal integration, gmin 1e-10 or maxord 2, runs stopped with "timestep too small" at a clock edge between 1.7 us and 9.2 us, each time at a node fed from a bench source through a resistor (VREFP, VCM, INP). Driving the references directly moved the stop to INP. The int1 step bench, with int1, the clock generator, the comparator and the register, runs to the end. A run with the bootstrapped switches replaced by ideal switches passed the point where the transistor run stopped, so the bootstrapped switch is the main suspect. The run time T of one 300-clock transient is therefore not yet known; the estimate from the clocks that ran is about 35 minutes at reltol 1e-3 and about 80 minutes at 1e-4, well over the 6-minute aim. Both are listed in signoff/pending.
+No 300-clock transient of the whole modulator has completed yet. At the project's tolerances (reltol 1e-4) a run takes about 16 s a clock, so about 80 minutes. At reltol 1e-3, 5e-4 or 3e-4, with or without looser vntol and abstol, with 1 nF on the reference pins, with trapezoidal integration, gmin 1e-10 or maxord 2, runs stopped with "timestep too small" at a clock edge between 1.7 us and 9.2 us, nearly always reported at VREFP. Driving the references directly moved the report to INP. The int1 step bench, with int1, the clock generator, the comparator and the register, runs to the end.
+
+Runs of the first 25 clocks at reltol 1e-3 narrowed the cause without finding it:
+
+| change to the whole modulator | stopped at |
+|---|---|
+| none | 1.7 to 9.2 us, varying with the tolerances |
+| test-level mux replaced by wires | 2.3 us |
+| larger wire loads inside the bootstrapped switch | 3.9 us |
+| bootstrapped switches replaced by ideal switches | 14.5 us |
+
+The switches that connect top plates to VREFP and VREFN (int1's DAC, B3 and B4) are the next suspects. The run time T of one 300-clock transient is therefore not known yet. Estimated from the clocks that ran, it is about 80 minutes at reltol 1e-4, far over the 6-minute aim. Both are listed in signoff/pending.
