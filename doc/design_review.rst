@@ -50,8 +50,8 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - The register captures as P2E rises, 182 to 189 ns after the strobe,
        and int1's DAC, B3, B4 and DOUT all read it.
      - ``comparator`` prints ``t_decide_ns`` at 1 mV, ``clockgen`` prints
-       ``strobe_to_capture_ns``. ``mod_dc`` at every corner does not yet run
-       to the end (pending).
+       ``strobe_to_capture_ns``. ``mod_dc`` has run at tt_27C_1v20 only
+       (pending at the other corners).
    * - 4
      - ota2 at 50 dB of gain moves two NTF zeros to about 31 kHz.
      - serious
@@ -89,9 +89,8 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - CI time did not close at the plan's T.
      - moderate
      - T must stay under 6 minutes, and faults aim at short benches.
-     - CI prints the CPU minutes of each run. No 300-clock run has
-       completed yet, so T is not measured, and the clocks that ran put it
-       far over the aim (pending).
+     - CI prints the CPU minutes of each run. T is 76.6 minutes at
+       tt_27C_1v20, far over the aim (pending).
    * - 10
      - One 12 pF bank per P2 cannot deliver both w[n-1] and -w[n-2], since
        a bank gives up its charge when transferred. Correcting it lowers

@@ -34,7 +34,8 @@ The table lists the figures of the first transistor cut. Every figure below come
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
-| ones density at +1/4 full scale, tt_27C_1v20 | not measured (see below) | 0.605 to 0.645 | mod_dc, tt_27C_1v20 |
+| ones density at +1/4 full scale, clocks 45 to 300 | 0.6249 | 0.605 to 0.645 | mod_dc, tt_27C_1v20 |
+| supply power, references and IBIAS excluded | 356.4 uW | at most 330 uW | mod_dc, tt_27C_1v20 |
 | ota1 unity-gain frequency, P1 load | 15.4 MHz at ss_105C_1v08 (30.2 MHz at ff_m40C_1v32) | at least 15 MHz | ota1_ac, four corners |
 | ota1 phase margin, lower of P1 and P2 | 91.8 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
 | ota1 common-mode phase margin | 67.2 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
@@ -59,11 +60,11 @@ The table lists the figures of the first transistor cut. Every figure below come
 | test levels | +/-0.250 of full scale, sampled within 0.29 mV | +/-1/4 full scale | testmux, four corners |
 | counter bench failures, unknown outputs after reset | 0, 0 | 0, 0 | counter_tb (Icarus) |
 
-The int1 and int2 step runs were made before ota1's CMFB reference replica was widened from 1.45 um to 1.5 um, which moves ota1's output common mode by a few millivolts and leaves the rest of the netlist unchanged.
+The mod_dc, int1 and int2 runs were made before ota1's CMFB reference replica was widened from 1.45 um to 1.5 um, which moves ota1's output common mode by a few millivolts and leaves the rest of the netlist unchanged.
 
-The whole-modulator transient has not yet run to the end: every 300-clock run so far has stopped with "timestep too small" at a clock edge, so the ones density, the supply power and the self-test counts are not measured yet (doc/design_notes.md, section 12). The rows that are not met are listed in signoff/pending with their reasons.
+The whole-modulator figures come from one mod_dc run at the project's tolerances (reltol 1e-4), made with ota1's CMFB reference replica at 1.45 um. Runs at looser tolerances stop with "timestep too small" at a clock edge (doc/design_notes.md, section 12). The density at the other corners, the mismatch samples and the self-test counts are not measured yet. The rows that are not met are listed in signoff/pending with their reasons.
 
-T, the CPU time of one 300-clock whole-modulator transient on one thread, is not measured yet, because no such run has completed. The clocks that ran took about 16 s each at the project's tolerances, which puts T near 80 minutes against the aim of 6 minutes, and T is listed as open in signoff/pending. CI prints the CPU minutes of every bench run.
+T, the CPU time of one 300-clock whole-modulator transient on one thread, is 76.6 minutes (the mod_dc run above, 317 clocks with the 16 reset clocks). The aim is under 6 minutes, so T is listed as open in signoff/pending, and a whole sign-off run, with 18 such transients, takes several hours. CI prints the CPU minutes of every bench run.
 
 ## 3. Setting up and running
 

@@ -54,9 +54,9 @@ The sg13_lv NMOS has an Early voltage near 2 V even at L = 2.5 um, so ota2's fir
 
 At power-up the amplifier outputs rise towards VCM and lift the floating virtual grounds with them through the integrating capacitors (0.64 V on int1's at the first clock), and the switched-capacitor CMFB cannot settle before the clock runs. Both integrators therefore hold their virtual grounds at VSS and short their outputs together while RST_N is low, and the benches run the clock from the end of the supply ramp and release RST_N 16 clocks later, in the P2 before clock 1. The CMFB loops settle during reset while the integrators hold zero.
 
-## 12. The whole-modulator transient stops with "timestep too small"
+## 12. Looser tolerances stop the whole-modulator transient
 
-No 300-clock transient of the whole modulator has completed yet. At the project's tolerances (reltol 1e-4) a run takes about 16 s a clock, so about 80 minutes. At reltol 1e-3, 5e-4 or 3e-4, with or without looser vntol and abstol, with 1 nF on the reference pins, with trapezoidal integration, gmin 1e-10 or maxord 2, runs stopped with "timestep too small" at a clock edge between 1.7 us and 9.2 us, nearly always reported at VREFP. Driving the references directly moved the report to INP. The int1 step bench, with int1, the clock generator, the comparator and the register, runs to the end.
+At the project's tolerances (reltol 1e-4) the whole modulator runs to the end: 76.6 CPU minutes for 317 clocks at tt_27C_1v20, with a density of 0.6249 and 356.4 uW (mod_dc, schematic). At reltol 1e-3, 5e-4 or 3e-4, with or without looser vntol and abstol, with 1 nF on the reference pins, with trapezoidal integration, gmin 1e-10 or maxord 2, runs stopped with "timestep too small" at a clock edge between 1.7 us and 9.2 us, nearly always reported at VREFP. Driving the references directly moved the report to INP. The int1 step bench, with int1, the clock generator, the comparator and the register, runs to the end.
 
 Runs of the first 25 clocks at reltol 1e-3 narrowed the cause without finding it:
 
@@ -67,4 +67,4 @@ Runs of the first 25 clocks at reltol 1e-3 narrowed the cause without finding it
 | larger wire loads inside the bootstrapped switch | 3.9 us |
 | bootstrapped switches replaced by ideal switches | 14.5 us |
 
-The switches that connect top plates to VREFP and VREFN (int1's DAC, B3 and B4) are the next suspects. The run time T of one 300-clock transient is therefore not known yet. Estimated from the clocks that ran, it is about 80 minutes at reltol 1e-4, far over the 6-minute aim. Both are listed in signoff/pending.
+The switches that connect top plates to VREFP and VREFN (int1's DAC, B3 and B4) are the next suspects. Until a looser tolerance runs to the end, T stays far over the 6-minute aim, which is listed in signoff/pending.
