@@ -173,13 +173,8 @@ XIN3   VGN  WN   cap_cmim  w=44.68u  l=44.68u
 XIN4   VGN  WN   cap_cmim  w=44.68u  l=44.68u
 
 * ------------------------------------------------------------------------
-* Virtual-ground and output reset
+* Virtual-ground and output reset, as in int1
 * ------------------------------------------------------------------------
-* The outputs rise to VCM with the supply and lift the floating virtual
-* grounds with them through the integrating capacitors. While RST_N is low
-* the virtual grounds are held at VSS, where their common mode settles in
-* operation, and the outputs are shorted together, so the amplifier, open
-* loop with both inputs grounded, cannot charge its capacitors to a rail.
 XRSI   RSTB  RST_N  VDD  VSS  sg13g2_inv_1
 XRSP   VGP   RSTB   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XRSN   VGN   RSTB   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
