@@ -3,18 +3,20 @@
 # ---------------------------------------------------------------------------
 
 CONFIG  := signoff/semvoicemod.toml
+LONG    := signoff/long.toml
 TYPICAL := tt_27C_1v20
 SIGNOFF ?= signoff
 
 .PHONY: typ selftest check test
 
-# whole modulator, 300 clocks at +1/4 full scale
+# whole modulator, 300 clocks at +1/4 full scale (about 77 CPU minutes);
+# the long-run configuration, since sign-off cuts these runs for CI
 typ:
-	$(SIGNOFF) sim $(CONFIG) mod_dc --corner $(TYPICAL) --out build/signoff/typ
+	$(SIGNOFF) sim $(LONG) mod_dc --corner $(TYPICAL) --samples 0 --out build/signoff/typ
 
 # self-test through the ones counter in d_cosim
 selftest: counter-cosim
-	$(SIGNOFF) sim $(CONFIG) selftest_hi selftest_lo --corner $(TYPICAL) --out build/signoff/selftest
+	$(SIGNOFF) sim $(LONG) selftest_hi selftest_lo --corner $(TYPICAL) --out build/signoff/selftest
 
 # unit tests of the scripts
 test:

@@ -133,12 +133,55 @@ def settling(record, t0, period, clocks):
     return float(100 * np.median(moving[large] / step[large]))
 
 
+SI_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise RecordError(f"cannot read the number {text!r}")
+    return float(match.group(1)) * SI_SUFFIX.get(match.group(2), 1.0)
+
+
+def deck_timing(path):
+    """per and t0 as the bench deck's .param lines define them, so that the
+    deck stays the one place where its clock timing is written."""
+    values = {}
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from None
+    for line in lines:
+        match = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)", line.strip(), re.IGNORECASE)
+        if not match:
+            continue
+        name, text = match.group(1).lower(), match.group(2)
+        if text.startswith("{") and text.endswith("}"):
+            expression = text[1:-1].lower()
+            if not re.fullmatch(r"[a-z0-9_+*/(). -]+", expression):
+                raise RecordError(f"cannot evaluate .param {name} in {path}")
+            try:
+                values[name] = float(eval(expression, {"__builtins__": {}}, dict(values)))
+            except (NameError, SyntaxError, ZeroDivisionError):
+                continue
+        else:
+            try:
+                values[name] = spice_number(text)
+            except RecordError:
+                continue
+    if "per" not in values or "t0" not in values:
+        raise RecordError(f"{path} defines no .param per and t0")
+    return values["t0"], values["per"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("stage", choices=["int1", "int2"])
     parser.add_argument("record")
-    parser.add_argument("--t0", type=float, required=True, help="first CLK rising edge, s")
-    parser.add_argument("--period", type=float, default=354.31e-9)
+    timing = parser.add_mutually_exclusive_group(required=True)
+    timing.add_argument("--deck", help="bench deck whose .param per and t0 give the timing")
+    timing.add_argument("--t0", type=float, help="first CLK rising edge after reset, s")
+    parser.add_argument("--period", type=float, default=354.31e-9, help="clock period, s, with --t0")
     parser.add_argument("--first", type=int, required=True, help="first clock fitted")
     parser.add_argument("--last", type=int, required=True, help="last clock fitted")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -146,8 +189,9 @@ def main(argv=None):
     if not np.isfinite(options.vdd) or options.last - options.first < 10:
         print("step_fit: needs --vdd (or SIGNOFF_VDD) and at least ten clocks", file=sys.stderr)
         return 2
+    t0, period = deck_timing(options.deck) if options.deck else (options.t0, options.period)
     figures = (int1_figures if options.stage == "int1" else int2_figures)(
-        read_record(options.record), options.t0, options.period, options.first, options.last, options.vdd)
+        read_record(options.record), t0, period, options.first, options.last, options.vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

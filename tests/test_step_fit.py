@@ -150,3 +150,29 @@ def test_short_record_fails(tmp_path):
     write_record(path, int1_signals(0.1, 0.1, clocks=20), ["v1p", "v1n", "xp", "xn", "y"])
     with pytest.raises(step_fit.RecordError):
         step_fit.int1_figures(step_fit.read_record(path), T0, PERIOD, 3, 42, VDD)
+
+
+# ------------------------------------------------------------------------
+# timing read from the bench deck
+# ------------------------------------------------------------------------
+def test_deck_timing_reads_the_decks_params(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.param per=354.31n\n.param tc=1.2u\n.param t0={tc+16*per}\n.tran 4n 20u\n")
+    t0, period = step_fit.deck_timing(deck)
+    assert period == pytest.approx(354.31e-9)
+    assert t0 == pytest.approx(1.2e-6 + 16 * 354.31e-9)
+
+
+def test_deck_timing_fails_without_t0(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.param per=354.31n\n")
+    with pytest.raises(step_fit.RecordError):
+        step_fit.deck_timing(deck)
+
+
+def test_bench_decks_give_the_timing_their_fits_use():
+    root = Path(__file__).resolve().parents[1]
+    for name in ("int1_step", "int2_step"):
+        t0, period = step_fit.deck_timing(root / "benches" / f"{name}.sp")
+        assert period == pytest.approx(354.31e-9)
+        assert t0 > 1e-6

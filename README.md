@@ -34,8 +34,8 @@ The table lists the figures of the first transistor cut. Every figure below come
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
-| ones density at +1/4 full scale, clocks 45 to 300 | 0.6249 | 0.605 to 0.645 | mod_dc, tt_27C_1v20 |
-| supply power, references and IBIAS excluded | 356.4 uW | at most 330 uW | mod_dc, tt_27C_1v20 |
+| ones density at +1/4 full scale, clocks 45 to 300 | 0.6249 | 0.605 to 0.645 | mod_dc, tt_27C_1v20, outside CI |
+| supply power, references and IBIAS excluded | 356.4 uW | at most 330 uW | mod_dc, tt_27C_1v20, outside CI |
 | ota1 unity-gain frequency, P1 load | 15.4 MHz at ss_105C_1v08 (30.2 MHz at ff_m40C_1v32) | at least 15 MHz | ota1_ac, four corners |
 | ota1 phase margin, lower of P1 and P2 | 91.8 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
 | ota1 common-mode phase margin | 67.2 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
@@ -62,9 +62,9 @@ The table lists the figures of the first transistor cut. Every figure below come
 
 The mod_dc, int1 and int2 runs were made before ota1's CMFB reference replica was widened from 1.45 um to 1.5 um, which moves ota1's output common mode by a few millivolts and leaves the rest of the netlist unchanged.
 
-The whole-modulator figures come from one mod_dc run at the project's tolerances (reltol 1e-4), made with ota1's CMFB reference replica at 1.45 um. Runs at looser tolerances stop with "timestep too small" at a clock edge (doc/design_notes.md, section 12). The density at the other corners, the mismatch samples and the self-test counts are not measured yet. The rows that are not met are listed in signoff/pending with their reasons.
+The whole-modulator figures come from one mod_dc run at the project's tolerances (reltol 1e-4), made outside CI with `signoff sim` and with ota1's CMFB reference replica at 1.45 um. Every looser setting tried stops with "timestep too small" a few nanoseconds after a clock edge (doc/design_notes.md, section 12). The density at the other corners, the mismatch samples and the self-test counts are not measured yet. The rows that are not met are listed in signoff/pending with their reasons.
 
-T, the CPU time of one 300-clock whole-modulator transient on one thread, is 76.6 minutes (the mod_dc run above, 317 clocks with the 16 reset clocks). The aim is under 6 minutes, so T is listed as open in signoff/pending, and a whole sign-off run, with 18 such transients, takes several hours. CI prints the CPU minutes of every bench run.
+T, the CPU time of one 300-clock whole-modulator transient on one thread, is 76.6 minutes (the mod_dc run above, 317 clocks with the 16 reset clocks). The aim is under 6 minutes, so T is listed as open in signoff/pending. A sign-off run holds 18 such transients, about three hours on eight cores, and CI stops at two hours. The configuration therefore cuts each whole-modulator run at 9 minutes: in CI those runs end as time-outs, and their rows (density_typ among them) stand in signoff/pending with the figures above until T comes down (doc/design_notes.md, section 13). CI prints the CPU minutes of every bench run.
 
 ## 3. Setting up and running
 
@@ -81,11 +81,11 @@ make check
 
 | target | what it runs |
 |---|---|
-| `make typ` | the whole modulator on transistors for 300 clocks at +1/4 full scale DC at tt_27C_1v20, printing the ones density and the supply power |
-| `make selftest` | test mode (TEST = 1) at both levels, with the ones counter in d_cosim, printing the counts |
+| `make typ` | the whole modulator on transistors for 300 clocks at +1/4 full scale DC at tt_27C_1v20, printing the ones density and the supply power (about 77 CPU minutes; signoff/long.toml, without the CI cut) |
+| `make selftest` | test mode (TEST = 1) at both levels, with the ones counter in d_cosim, printing the counts (signoff/long.toml) |
 | `make counter-tb` | the counter's self-checking testbench and reset test in Icarus |
 | `make test` | the unit tests of the measurement scripts |
-| `make check` | all of the above through `signoff run`, then the open items |
+| `make check` | all of the above through `signoff run` on signoff/semvoicemod.toml, with the whole-modulator runs cut at 9 minutes, then the open items |
 
 ## 4. Files
 
@@ -95,7 +95,7 @@ make check
 | rtl/ | the ones counter |
 | tb/ | the counter's testbench, its d_cosim wrapper and make rules |
 | benches/ | plain ngspice decks, one per bench, and the step-response fit |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configuration (semvoicemod.toml), the long-run configuration for make typ and make selftest (long.toml), the cells and simulator settings both include, the locked limits and the open items |
 | tests/ | unit tests and the planted faults |
 | doc/ | the design review and the design notes |
 

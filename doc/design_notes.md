@@ -56,15 +56,26 @@ At power-up the amplifier outputs rise towards VCM and lift the floating virtual
 
 ## 12. Looser tolerances stop the whole-modulator transient
 
-At the project's tolerances (reltol 1e-4) the whole modulator runs to the end: 76.6 CPU minutes for 317 clocks at tt_27C_1v20, with a density of 0.6249 and 356.4 uW (mod_dc, schematic). At reltol 1e-3, 5e-4 or 3e-4, with or without looser vntol and abstol, with 1 nF on the reference pins, with trapezoidal integration, gmin 1e-10 or maxord 2, runs stopped with "timestep too small" at a clock edge between 1.7 us and 9.2 us, nearly always reported at VREFP. Driving the references directly moved the report to INP. The int1 step bench, with int1, the clock generator, the comparator and the register, runs to the end.
+At the project's tolerances (reltol 1e-4) the whole modulator ran to the end once: 76.6 CPU minutes for 317 clocks at tt_27C_1v20, with a density of 0.6249 and 356.4 uW (mod_dc, schematic, 2026-12-22). Every looser setting tried stopped with "timestep too small" a few nanoseconds after a clock edge, at a time that moved with each change. The runs below are 20-clock runs of the mod_dc deck at tt_27C_1v20 (the first 13.96 us) unless stated.
 
-Runs of the first 25 clocks at reltol 1e-3 narrowed the cause without finding it:
-
-| change to the whole modulator | stopped at |
+| setting | result |
 |---|---|
-| none | 1.7 to 9.2 us, varying with the tolerances |
-| test-level mux replaced by wires | 2.3 us |
-| larger wire loads inside the bootstrapped switch | 3.9 us |
-| bootstrapped switches replaced by ideal switches | 14.5 us |
+| reltol 1e-4 | ran; 600 CPU s, 41625 timepoints, 3.6 Newton iterations a point |
+| reltol 2e-4 | ran; 551 CPU s |
+| reltol 1e-4 with trtol 30, chgtol 1e-13 or chgtol 1e-12 | stopped at 1.2 us, 5.8 us and 2.1 us |
+| reltol 1e-3, alone or with rshunt 1e10 or 1e12, cshunt 1, 2, 5 or 10 fF, itl4 50, or trapezoidal integration with rshunt 1e10 | stopped between 1.2 us and 13.8 us |
+| reltol 1e-3 or 2e-3 with chgtol 1e-12 or 1e-11, run for 317 clocks | stopped between 1.7 us and 10 us |
+| reltol 1e-3 with a breakpoint every 0.5 ns or 1 ns through the 15 to 20 ns after each clock edge | ran 20 clocks at 315 to 348 CPU s; run for 317 clocks, stopped at 8.6 us at ff_m40C_1v32 and at 28 us at tt_27C_1v20 |
+| reltol 1e-3, pad capacitance on every bench pin (100 pF on the references, 1 pF elsewhere) | stopped at 3.5 us |
 
-The switches that connect top plates to VREFP and VREFN (int1's DAC, B3 and B4) are the next suspects. Until a looser tolerance runs to the end, T stays far over the 6-minute aim, which is listed in signoff/pending.
+Smaller benches narrowed the cause. The clock generator alone stopped at 12.7 us at reltol 1e-3, and ran 43 clocks both with its MOS gate loads replaced by linear capacitors and with its divider flip-flop replaced by a source. One bootstrapped switch with ideal clocks, run for 282 clocks at 13 tolerances from 5e-4 to 5e-3, stopped in 4 of the 13 runs. Variants without XMZG, XMIN or the main switch, without the wire loads, with other bulk ties or without the discharge cascode also had runs that stopped. The same 13 runs with a copy of the kit's models made outside the project, with PSP's gate-current switch (swigate) set to 0, all ran to the end. That points to the PSP gate current as the trigger: a Newton step across a fast edge, on a node with a large gate area (the gate loads) or a gate held above VDD (the bootstrapped gates), is the likely step that diverges. A public copy of ngspice's OSDI load routine was read: it evaluates the devices at the last Newton iterate and has no predictor, so after a rejected step every retry starts from the iterate that diverged, and the step shrinks to its floor without converging. That copy was not checked against the source of the installed ngspice 45. The copied models were used for this diagnosis only; no project run uses them.
+
+The cost of a run at reltol 1e-4 is about 850 accepted timepoints a clock, 85% of them in the 20 ns after each clock edge (the bootstrapped-switch transitions, the register capture and the phase logic), at 3.6 Newton iterations a point and about 2.5 ms an iteration for the 677 PSP transistors; device evaluation takes 90% of the time. With the gate current off (the copied models), reltol 1e-3 ran all 317 clocks in 58 CPU minutes with a density of 0.6228 and 356.3 uW, at about 500 timepoints a clock and 6.3 iterations a point; so a cure of the stops alone would take T down by a quarter, not to 6 minutes. reltol 1e-2 ran in 21.4 CPU minutes at 7.8 iterations a point, but gave a density of 0.542, too loose a tolerance for the figure. The comparator bench stops the same way now and then: one of 30 mismatch samples at tt_27C_1v20 stopped at reltol 1e-4.
+
+A linear load in the clock generator was tried as well: MIM capacitors in place of the MOS gate loads gave a non-overlap of 3.55 ns at ff_m40C_1v32 but 10.8 ns at ss_105C_1v08 and 11.2 ns at ss_m40C_1v08, over the 10 ns limit, because a linear load lets the delay spread with the drive current over the corners. The gate loads were kept.
+
+No fix is in place: the whole-modulator benches keep the project's tolerances, and T stays at 76.6 CPU minutes against the 6-minute aim (signoff/pending).
+
+## 13. The whole-modulator runs do not fit CI
+
+A sign-off run holds 18 whole-modulator transients (mod_dc at four corners and six mismatch samples, and both self-tests at four corners). At 77 CPU minutes each that is about 23 CPU hours, or three hours on eight cores, and CI stops at two: the last CI run ran out of its time. Each whole-modulator bench is therefore cut at 9 minutes in the configuration, so that every run ends as a time-out. The rows they judge (density_typ, density, density_mismatch, power, selftest_hi and selftest_lo) are listed in signoff/pending with the figures of the runs made outside CI, until T comes down (section 12).
