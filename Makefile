@@ -29,6 +29,6 @@ check: test counter-cosim
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; \
 	python3 tools/cpu_minutes.py build/signoff/semvoicemod; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 include tb/counter.mk

@@ -92,7 +92,7 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - CI prints the CPU minutes of each run. T is 76.6 minutes at
        tt_27C_1v20, far over the aim (pending). At that T the 18
        whole-modulator runs of a sign-off run do not fit CI's two hours,
-       so the configuration cuts each at 9 minutes and their rows are
+       so the configuration cuts each at 3 minutes and their rows are
        pending (design notes, sections 12 and 13).
    * - 10
      - One 12 pF bank per P2 cannot deliver both w[n-1] and -w[n-2], since

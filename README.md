@@ -64,7 +64,7 @@ The mod_dc, int1 and int2 runs were made before ota1's CMFB reference replica wa
 
 The whole-modulator figures come from one mod_dc run at the project's tolerances (reltol 1e-4), made outside CI with `signoff sim` and with ota1's CMFB reference replica at 1.45 um. Every looser setting tried stops with "timestep too small" a few nanoseconds after a clock edge (doc/design_notes.md, section 12). The density at the other corners, the mismatch samples and the self-test counts are not measured yet. The rows that are not met are listed in signoff/pending with their reasons.
 
-T, the CPU time of one 300-clock whole-modulator transient on one thread, is 76.6 minutes (the mod_dc run above, 317 clocks with the 16 reset clocks). The aim is under 6 minutes, so T is listed as open in signoff/pending. A sign-off run holds 18 such transients, about three hours on eight cores, and CI stops at two hours. The configuration therefore cuts each whole-modulator run at 9 minutes: in CI those runs end as time-outs, and their rows (density_typ among them) stand in signoff/pending with the figures above until T comes down (doc/design_notes.md, section 13). CI prints the CPU minutes of every bench run.
+T, the CPU time of one 300-clock whole-modulator transient on one thread, is 76.6 minutes (the mod_dc run above, 317 clocks with the 16 reset clocks). The aim is under 6 minutes, so T is listed as open in signoff/pending. A sign-off run holds 18 such transients, about three hours on eight cores, and CI stops at two hours. The configuration therefore cuts each whole-modulator run at 3 minutes: in CI those runs end as time-outs, and their rows (density_typ among them) stand in signoff/pending with the figures above until T comes down (doc/design_notes.md, section 13). CI prints the CPU minutes of every bench run.
 
 ## 3. Setting up and running
 
@@ -85,7 +85,7 @@ make check
 | `make selftest` | test mode (TEST = 1) at both levels, with the ones counter in d_cosim, printing the counts (signoff/long.toml) |
 | `make counter-tb` | the counter's self-checking testbench and reset test in Icarus |
 | `make test` | the unit tests of the measurement scripts |
-| `make check` | all of the above through `signoff run` on signoff/semvoicemod.toml, with the whole-modulator runs cut at 9 minutes, then the open items |
+| `make check` | all of the above through `signoff run` on signoff/semvoicemod.toml, with the whole-modulator runs cut at 3 minutes, then the open items |
 
 ## 4. Files
 

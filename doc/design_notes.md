@@ -78,4 +78,8 @@ No fix is in place: the whole-modulator benches keep the project's tolerances, a
 
 ## 13. The whole-modulator runs do not fit CI
 
-A sign-off run holds 18 whole-modulator transients (mod_dc at four corners and six mismatch samples, and both self-tests at four corners). At 77 CPU minutes each that is about 23 CPU hours, or three hours on eight cores, and CI stops at two: the last CI run ran out of its time. Each whole-modulator bench is therefore cut at 9 minutes in the configuration, so that every run ends as a time-out. The rows they judge (density_typ, density, density_mismatch, power, selftest_hi and selftest_lo) are listed in signoff/pending with the figures of the runs made outside CI, until T comes down (section 12).
+A sign-off run holds 18 whole-modulator transients (mod_dc at four corners and six mismatch samples, and both self-tests at four corners). At 77 CPU minutes each that is about 23 CPU hours, or three hours on eight cores, and CI stops at two: the last CI run ran out of its time. Each whole-modulator bench is therefore cut at 3 minutes in the configuration, so that every run ends as a time-out. The rows they judge (density_typ, density, density_mismatch, power, selftest_hi and selftest_lo) are listed in signoff/pending with the figures of the runs made outside CI, until T comes down (section 12).
+
+## 14. make check misread the verdict
+
+The first whole CI run that ended (2026-12-23, 22.5 minutes on eight cores) reached SIGNOFF OPEN, yet make check failed: it matched the last line of the log against `SIGNOFF PASS` or `SIGNOFF OPEN` alone, and signoff writes the verdict followed by its summary on the same line. Fix: the match takes the verdict word followed by a space or the end of the line.
