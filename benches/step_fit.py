@@ -163,12 +163,12 @@ def deck_timing(path):
             try:
                 values[name] = float(eval(expression, {"__builtins__": {}}, dict(values)))
             except (NameError, SyntaxError, ZeroDivisionError):
-                continue
+                values.pop(name, None)  # a redefinition that can't be read leaves no stale value
         else:
             try:
                 values[name] = spice_number(text)
             except RecordError:
-                continue
+                values.pop(name, None)
     if "per" not in values or "t0" not in values:
         raise RecordError(f"{path} defines no .param per and t0")
     return values["t0"], values["per"]

@@ -176,3 +176,10 @@ def test_bench_decks_give_the_timing_their_fits_use():
         t0, period = step_fit.deck_timing(root / "benches" / f"{name}.sp")
         assert period == pytest.approx(354.31e-9)
         assert t0 > 1e-6
+
+
+def test_deck_timing_keeps_no_stale_value(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.param per=354.31n\n.param t0=6u\n.param t0={unknown*2}\n")
+    with pytest.raises(step_fit.RecordError):
+        step_fit.deck_timing(deck)
