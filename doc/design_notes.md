@@ -63,6 +63,7 @@ At the project's tolerances (reltol 1e-4) the whole modulator ran to the end onc
 | reltol 1e-4 | ran; 600 CPU s, 41625 timepoints, 3.6 Newton iterations a point |
 | reltol 2e-4 | ran; 551 CPU s |
 | reltol 1e-4 with trtol 30, chgtol 1e-13 or chgtol 1e-12 | stopped at 1.2 us, 5.8 us and 2.1 us |
+| reltol 1e-4 with trapezoidal integration | stopped at 6.9 us |
 | reltol 1e-3, alone or with rshunt 1e10 or 1e12, cshunt 1, 2, 5 or 10 fF, itl4 50, or trapezoidal integration with rshunt 1e10 | stopped between 1.2 us and 13.8 us |
 | reltol 1e-3 or 2e-3 with chgtol 1e-12 or 1e-11, run for 317 clocks | stopped between 1.7 us and 10 us |
 | reltol 1e-3 with a breakpoint every 0.5 ns or 1 ns through the 15 to 20 ns after each clock edge | ran 20 clocks at 315 to 348 CPU s; run for 317 clocks, stopped at 8.6 us at ff_m40C_1v32 and at 28 us at tt_27C_1v20 |
