@@ -32,19 +32,17 @@ R2       srcn      inn  {rsource}
 XC1      inp       0    cap_cmim  w=36.5u  l=36.5u
 XC2      inn       0    cap_cmim  w=36.5u  l=36.5u
 
-* strobe, low for the length of P2
-Vstrobe  strobe_src  0  PULSE(0 {vdd} {tstrobe} 1n 1n {tclk/2+7n} {tclk})
-R3       strobe_src  strb  1k
-
-* capture clock of the register, 160 ns after the strobe
-Vcap     cap_src   0  PULSE(0 {vdd} {tstrobe+160n} 1n 1n {tclk/2} {tclk})
-R4       cap_src   cap  1k
+* P2 and its complement, P2 low from the strobe for the rest of the clock
+Vp2n     p2n_src   0  PULSE(0 {vdd} {tstrobe} 1n 1n {tclk/2+7n} {tclk})
+R3       p2n_src   p2n  1k
+Vp2      p2_src    0  PULSE({vdd} 0 {tstrobe} 1n 1n {tclk/2+7n} {tclk})
+R4       p2_src    p2   1k
 
 * device under test
-XDUT     inp  inn  strb  q  qb  vdd  0  comparator
+XDUT     inp  inn  p2  p2n  q  qb  vdd  0  comparator
 
-* register input as load
-XFF      held  held_n  cap  q  vddff  vddff  0  sg13g2_dfrbp_1
+* register input as load, capturing as P2 rises
+XFF      held  held_n  p2  q  vddff  vddff  0  sg13g2_dfrbp_1
 
 * timing for the control section
 .csparam supply={vdd}
@@ -58,7 +56,7 @@ XFF      held  held_n  cap  q  vddff  vddff  0  sg13g2_dfrbp_1
 .csparam tstep={tstep}
 
 .control
-save v(q) v(qb) v(strb) v(inp) v(inn) v(srcp) v(srcn) i(vdd)
+save v(q) v(qb) v(p2n) v(inp) v(inn) v(srcp) v(srcn) i(vdd)
 let half = supply/2
 
 * coarse offset from a triangle ramp over 60 mV, both directions
@@ -87,9 +85,9 @@ alterparam step=1
 alterparam vos=$&offset
 reset
 tran 0.5n $&tstep
-meas tran strobe_fall  when v(strb)=$&half rise=1 from=$&ta
+meas tran strobe_fall  when v(p2n)=$&half rise=1 from=$&ta
 meas tran decide_fall  when v(qb)=$&half rise=1 from=$&ta
-meas tran strobe_rise  when v(strb)=$&half rise=1 from=$&tb
+meas tran strobe_rise  when v(p2n)=$&half rise=1 from=$&tb
 meas tran decide_rise  when v(q)=$&half rise=1 from=$&tb
 let t_fall_ns = 1e9*(decide_fall - strobe_fall)
 let t_rise_ns = 1e9*(decide_rise - strobe_rise)

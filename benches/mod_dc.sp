@@ -44,10 +44,19 @@ CLD    dout   0  50f
 
 * The project's tolerances (reltol 1e-4) are kept. Looser ones made the run
 * stop at clock edges with "timestep too small" (design notes).
+.option acct
+.save v(dout) i(vdd) v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.xint2.vgp) v(xdut.xint2.vgn)
 .tran 4n {t0+301*per}
 * DOUT is sampled at CLK rising; bit k holds from the CLK fall before it
 .meas tran ones_avg avg v(dout) from={t0+44*per-per/2} to={t0+300*per-per/2}
 .meas tran density param='ones_avg/vdd'
 .meas tran idd avg i(vdd) from={t0+44*per} to={t0+300*per}
 .meas tran power_uw param='-idd*vdd*1e6'
+
+* virtual grounds while running, for the record
+.meas tran vg1p_min min v(xdut.xint1.vgp) from={t0} to={t0+301*per}
+.meas tran vg1n_min min v(xdut.xint1.vgn) from={t0} to={t0+301*per}
+.meas tran vg2p_min min v(xdut.xint2.vgp) from={t0} to={t0+301*per}
+.meas tran vg2n_min min v(xdut.xint2.vgn) from={t0} to={t0+301*per}
+.meas tran vg_min_v param='min(min(vg1p_min,vg1n_min),min(vg2p_min,vg2n_min))'
 .end

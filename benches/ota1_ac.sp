@@ -20,10 +20,10 @@ ota1_ac: first OTA loop gain, common-mode loop, gain, noise, slew and power
 
 .include ../spice/ota1.sp
 .include ../spice/bias.sp
-.include ../spice/bootswitch.sp
 
 .param per=354.31n
 .param t0=2u
+.param vrefn=0.3
 .param tstep={t0+40*per+per/2+20n}
 .param tend={tstep+per/2-30n}
 
@@ -34,6 +34,8 @@ VDDT   vddt   0  PWL(0 0 1u {vdd})
 VDD    vdd    0  {vdd}
 VCMS   vcms   0  0.6
 RCM    vcms   vcm  10
+VRNS   vrns   0  {vrefn}
+RRN    vrns   vrefn  10
 
 IB1    vdd    ibt  10u
 XB1    ibt    ib1  ib2  vdd  0  bias
@@ -48,43 +50,50 @@ VIBT   ib1    ibx  0
 * clock phases, 165 ns each, finite edges, 100 ohm source
 VP1    p1s    0  PULSE(0 {vdd} {t0} 1n 1n 165n {per})
 VP2    p2s    0  PULSE(0 {vdd} {t0+per/2} 1n 1n 165n {per})
+VP1N   p1ns   0  PULSE({vdd} 0 {t0} 1n 1n 165n {per})
+VP2N   p2ns   0  PULSE({vdd} 0 {t0+per/2} 1n 1n 165n {per})
 RP1    p1s    p1  100
 RP2    p2s    p2  100
+RP1N   p1ns   p1n  100
+RP2N   p2ns   p2n  100
 VRST   rsts   0  PWL(0 {vdd} 3u {vdd} 3.01u 0)
 RRST   rsts   rst  1k
 
-XT     inp  inn  outp  outn  vcm  ibx  p1  p2  vddt  0  ota1
+XT     inp  inn  outp  outn  vcm  ibx  p1  p1n  p2  p2n  vddt  0  ota1
 
 * integrating capacitors, 15 pF
 XCIP   inn    outp   cap_cmim  w=100u  l=100u
 XCIN   inp    outn   cap_cmim  w=100u  l=100u
 
-* inputs held at VSS while the supply ramps
-XRP    inp    rst  0  0  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XRN    inn    rst  0  0  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* inputs held at VREFN while the supply ramps
+XRP    inp    rst  vrefn  0  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XRN    inn    rst  vrefn  0  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * sampling capacitors 1.5 pF, on the inputs in P2, low-impedance drive
 VLP    lp     0  PWL(0 0.6 {tstep} 0.6 {tstep+2n} 1.1)
 VLN    ln     0  PWL(0 0.6 {tstep} 0.6 {tstep+2n} 0.1)
 XCSP   rp     lp     cap_cmim  w=31.6u  l=31.6u
 XCSN   rn     ln     cap_cmim  w=31.6u  l=31.6u
-XBP    rp     p1  0    0  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XBN    rn     p1  0    0  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XBP    rp     p1  vrefn  0  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XBN    rn     p1  vrefn  0  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XTP    rp     p2  inn  0  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XTN    rn     p2  inp  0  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 CIP    inp    0  40f
 CIN    inn    0  40f
 
 * int2's A1 sampling network, 1.8 pF, on the outputs in P1
-XSAP   outp   lap  p1  vdd   0  bootswitch
-XSAN   outn   lan  p1  vdd   0  bootswitch
-XSAS   lap    lan  p2  vdd   0  bootswitch
+XSAPN  outp   p1   lap   0    sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=2.4p  pd=13.4u  ps=20.1u
+XSAPP  outp   p1n  lap   vdd  sg13_lv_pmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=2.4p  pd=13.4u  ps=20.1u
+XSANN  outn   p1   lan   0    sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=2.4p  pd=13.4u  ps=20.1u
+XSANP  outn   p1n  lan   vdd  sg13_lv_pmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=2.4p  pd=13.4u  ps=20.1u
+XSASN  lap    p2   lan   0    sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=2.4p  pd=13.4u  ps=20.1u
+XSASP  lap    p2n  lan   vdd  sg13_lv_pmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=2.4p  pd=13.4u  ps=20.1u
 XCAP   rap    lap    cap_cmim  w=34.6u  l=34.6u
 XCAN   ran    lan    cap_cmim  w=34.6u  l=34.6u
-XBAP   rap    p1  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XBAN   ran    p1  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XTAP   rap    p2  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XTAN   ran    p2  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XBAP   rap    p1  vrefn  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XBAN   ran    p1  vrefn  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XTAP   rap    p2  vrefn  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XTAN   ran    p2  vrefn  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 COP    outp   0  140f
 CON    outn   0  140f
 
@@ -115,10 +124,10 @@ CX2    x2     xa2.cmc  1e-18
 
 * DC servo holding the differential output at vtarget, negligible above 1 kHz
 VTGT   tgt    0  0
-BSV1P  s1p    0  V = -0.5*(v(o1p)-v(o1n)-v(tgt))
-BSV1N  s1n    0  V = 0.5*(v(o1p)-v(o1n)-v(tgt))
-BSV2P  s2p    0  V = -0.5*(v(o2p)-v(o2n)-v(tgt))
-BSV2N  s2n    0  V = 0.5*(v(o2p)-v(o2n)-v(tgt))
+BSV1P  s1p    0  V = {vrefn} - 0.5*(v(o1p)-v(o1n)-v(tgt))
+BSV1N  s1n    0  V = {vrefn} + 0.5*(v(o1p)-v(o1n)-v(tgt))
+BSV2P  s2p    0  V = {vrefn} - 0.5*(v(o2p)-v(o2n)-v(tgt))
+BSV2N  s2n    0  V = {vrefn} + 0.5*(v(o2p)-v(o2n)-v(tgt))
 RS1P   s1p    f1p  1e8  noisy=0
 RS1N   s1n    f1n  1e8  noisy=0
 RS2P   s2p    f2p  1e8  noisy=0
@@ -128,18 +137,22 @@ RS2N   s2n    f2n  1e8  noisy=0
 VJ1    g1p    f1p  DC 0 AC 0
 VJ2    g2p    f2p  DC 0 AC 0
 
-XA1    g1p  f1n  o1p  o1n  vcmh  ib2  hic  loc  vddh  0  ota1
-XA2    g2p  f2n  o2p  o2n  vcmh  ib3  loc  hic  vddh  0  ota1
+XA1    g1p  f1n  o1p  o1n  vcmh  ib2  hic  loc  loc  hic  vddh  0  ota1
+XA2    g2p  f2n  o2p  o2n  vcmh  ib3  loc  hic  hic  loc  vddh  0  ota1
 
-* P1: wiring on the inputs, A1 capacitor through its switch on the outputs
+* P1: wiring on the inputs, A1 capacitor through its transmission gate on the outputs
 XCI1P  f1n    o1p    cap_cmim  w=100u  l=100u
 XCI1N  f1p    o1n    cap_cmim  w=100u  l=100u
 C1FP   f1p    0  40f
 C1FN   f1n    0  40f
-R1AP   o1p    a1p  200
-R1AN   o1n    a1n  200
-XC1AP  a1p    0      cap_cmim  w=34.6u  l=34.6u
-XC1AN  a1n    0      cap_cmim  w=34.6u  l=34.6u
+X1APN  o1p    hic  a1p   0     sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=2.4p  pd=13.4u  ps=20.1u
+X1APP  o1p    loc  a1p   vddh  sg13_lv_pmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=2.4p  pd=13.4u  ps=20.1u
+X1ANN  o1n    hic  a1n   0     sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=2.4p  pd=13.4u  ps=20.1u
+X1ANP  o1n    loc  a1n   vddh  sg13_lv_pmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=2.4p  pd=13.4u  ps=20.1u
+XC1AP  r1p    a1p    cap_cmim  w=34.6u  l=34.6u
+XC1AN  r1n    a1n    cap_cmim  w=34.6u  l=34.6u
+X1BP   r1p    hic  vrefn  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+X1BN   r1n    hic  vrefn  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 C1OP   o1p    0  140f
 C1ON   o1n    0  140f
 C1BP   o1p    0  1e-18
@@ -152,8 +165,8 @@ XC2SP  f2p    0      cap_cmim  w=31.6u  l=31.6u
 XC2SN  f2n    0      cap_cmim  w=31.6u  l=31.6u
 
 * switched-capacitor resistance 1/(fs Cs) of int1's input, noiseless, in the noise analysis only
-RSC1P  f1p    0  1e15  noisy=0
-RSC1N  f1n    0  1e15  noisy=0
+RSC1P  f1p    vrefn  1e15  noisy=0
+RSC1N  f1n    vrefn  1e15  noisy=0
 C2FP   f2p    0  40f
 C2FN   f2n    0  40f
 C2OP   o2p    0  150f
@@ -164,6 +177,10 @@ C2BN   o2n    0  1e-18
 * ------------------------------------------------------------------------
 * Analyses
 * ------------------------------------------------------------------------
+* The plates and the held copies have nodes reached only through
+* capacitors or off switches. Without a shunt the operating point fails at
+* -40 C and silently falls back to a transient op.
+.option rshunt=1e12
 .tran 1n {tend} 0 2n
 .control
 run
@@ -218,6 +235,19 @@ alter vcc2 dc = $&vcc2
 alter vddh dc = $&vsup
 alter vcmh dc = 0.6
 op
+
+* A failed operating point falls back to a transient op, which leaves the
+* servo unsettled and the inputs far from VREFN.
+let inerr = vector(4)
+let inerr[0] = abs(v(f1p) - v(vrefn))
+let inerr[1] = abs(v(f1n) - v(vrefn))
+let inerr[2] = abs(v(f2p) - v(vrefn))
+let inerr[3] = abs(v(f2n) - v(vrefn))
+if vecmax(inerr) > 0.05
+  echo "ERROR: held inputs more than 50 mV from VREFN"
+  quit 1
+end
+
 let cm1 = (v(o1p) + v(o1n))/2 - v(vcmh)
 let cm2 = (v(o2p) + v(o2n))/2 - v(vcmh)
 let cmerr = 1000*max(abs(cm1), abs(cm2))

@@ -18,6 +18,7 @@ ota2_ac: ota2 loop gain in both phases, DC gain, CMFB and power
 .param per=354.31n
 .param gap=5n
 .param vcmref=0.6
+.param vrefn=0.3
 .param shift1=0.2 shift2=0.2
 
 * ------------------------------------------------------------------------
@@ -30,8 +31,14 @@ RCM    vcms   vcm  10
 
 VP1    p1s    0  PULSE(0 {vdd} {2u}           1n 1n {per/2-gap-1n} {per})
 VP2    p2s    0  PULSE(0 {vdd} {2u+per/2}     1n 1n {per/2-gap-1n} {per})
+VP1N   p1ns   0  PULSE({vdd} 0 {2u}       1n 1n {per/2-gap-1n} {per})
+VP2N   p2ns   0  PULSE({vdd} 0 {2u+per/2} 1n 1n {per/2-gap-1n} {per})
 RP1    p1s    p1   200
 RP2    p2s    p2   200
+RP1N   p1ns   p1n  200
+RP2N   p2ns   p2n  200
+VRNS   vrns   0  {vrefn}
+RRN    vrns   vrefn  10
 
 * static phases of the loop instances
 VH1    ph1    0  {vdd}
@@ -40,9 +47,10 @@ VH0    ph0    0  0
 * ------------------------------------------------------------------------
 * Settling instance, P2 load, clocked CMFB
 * ------------------------------------------------------------------------
-* Each summing node is pulled through 20k to half the differential
-* output, which sets the DC point and leaves the loop at beta near 1.
-XS     sgn  sgp  sop  son  vcm  sib  p1  p2  vdds  0  ota2
+* Each summing node is pulled through 20k to VREFN plus or minus half the
+* differential output, which sets the DC point and leaves the loop at beta
+* near 1.
+XS     sgn  sgp  sop  son  vcm  sib  p1  p1n  p2  p2n  vdds  0  ota2
 ISB    sib  0    5u
 CSIP   sgp  sop  12p
 CSIN   sgn  son  12p
@@ -50,8 +58,8 @@ CSGP   sgp  0    0.25p
 CSGN   sgn  0    0.25p
 CSLP   sop  0    9.3p
 CSLN   son  0    9.3p
-ESP    sep  0    VOL='0.5*(v(sop)-v(son))'
-ESN    sen  0    VOL='-0.5*(v(sop)-v(son))'
+ESP    sep  0    VOL='vrefn+0.5*(v(sop)-v(son))'
+ESN    sen  0    VOL='vrefn-0.5*(v(sop)-v(son))'
 RSP    sep  sgp  20k
 RSN    sen  sgn  20k
 
@@ -59,8 +67,10 @@ RSN    sen  sgn  20k
 * Differential loop, P1 network
 * ------------------------------------------------------------------------
 * Ci2 12 pF, summing node 0.25 pF beside the OTA's own 150 fF, output
-* drives the B1 bank and one B2 bank (12 pF each behind 150 ohm).
-XD1    a1n  a1p  o1p  o1n  vcm  d1ib  ph1  ph0  vdda  0  ota2
+* drives the B1 bank and one B2 bank (12 pF each) through 50 um
+* transmission gates. Their bottom plates share one node, held at VREFN
+* through 100 ohm for the bottom-plate switch.
+XD1    a1n  a1p  o1p  o1n  vcm  d1ib  ph1  ph0  ph0  ph1  vdda  0  ota2
 ID1    d1ib 0    5u
 VI1P   a1p  n1p  DC 0 AC 0.5
 VI1N   a1n  n1n  DC 0 AC 0.5 180
@@ -68,18 +78,24 @@ C1IP   n1p  o1p  12p
 C1IN   n1n  o1n  12p
 C1GP   n1p  0    0.25p
 C1GN   n1n  0    0.25p
-R1BP   o1p  b1p  150
-R1BN   o1n  b1n  150
-C1BP   b1p  0    12p
-C1BN   b1n  0    12p
-R1CP   o1p  c1p  150
-R1CN   o1n  c1n  150
-C1CP   c1p  0    12p
-C1CN   c1n  0    12p
+X1BPN  o1p  ph1  b1p  0     sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+X1BPP  o1p  ph0  b1p  vdda  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+X1BNN  o1n  ph1  b1n  0     sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+X1BNP  o1n  ph0  b1n  vdda  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+X1CPN  o1p  ph1  c1p  0     sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+X1CPP  o1p  ph0  c1p  vdda  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+X1CNN  o1n  ph1  c1n  0     sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+X1CNP  o1n  ph0  c1n  vdda  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+C1BP   b1p  r1p  12p
+C1BN   b1n  r1n  12p
+C1CP   c1p  r1p  12p
+C1CN   c1n  r1n  12p
+R1RP   r1p  vrefn  100
+R1RN   r1n  vrefn  100
 C1KP   o1p  0    10f
 C1KN   o1n  0    10f
-E1P    e1p  0    VOL='0.5*(v(o1p)-v(o1n))'
-E1N    e1n  0    VOL='-0.5*(v(o1p)-v(o1n))'
+E1P    e1p  0    VOL='vrefn+0.5*(v(o1p)-v(o1n))'
+E1N    e1n  0    VOL='vrefn-0.5*(v(o1p)-v(o1n))'
 R1P    e1p  n1p  1G
 R1N    e1n  n1n  1G
 EC1    vc1  0    VOL='(v(o1p)+v(o1n))/2-shift1'
@@ -89,9 +105,10 @@ RC1    vc1  xd1.cmc  10Meg
 * Differential loop, P2 network
 * ------------------------------------------------------------------------
 * Summing node: B1 and one B2 bank (12 pF each) and A1, C0, B3, B4
-* lumped (6 pF), behind their switches. The left plates are shorted side
-* to side in P2, so the banks carry no common mode.
-XD2    a2n  a2p  o2p  o2n  vcm  d2ib  ph0  ph1  vdda  0  ota2
+* lumped (6 pF), behind their bottom-plate switches. The top plates of
+* each bank are shorted side to side in P2 by a 50 um transmission gate,
+* so the banks carry no common mode.
+XD2    a2n  a2p  o2p  o2n  vcm  d2ib  ph0  ph1  ph1  ph0  vdda  0  ota2
 ID2    d2ib 0    5u
 VI2P   a2p  n2p  DC 0 AC 0.5
 VI2N   a2n  n2n  DC 0 AC 0.5 180
@@ -101,23 +118,27 @@ C2GP   n2p  0    0.25p
 C2GN   n2n  0    0.25p
 R2BP   n2p  b2p  500
 R2BN   n2n  b2n  500
-C2BP   b2p  l2b  12p
-C2BN   b2n  l2b  12p
+C2BP   b2p  l2bp 12p
+C2BN   b2n  l2bn 12p
+X2BN   l2bp ph1  l2bn 0     sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+X2BP   l2bp ph0  l2bn vdda  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
 R2CP   n2p  c2p  500
 R2CN   n2n  c2n  500
-C2CP   c2p  l2c  12p
-C2CN   c2n  l2c  12p
+C2CP   c2p  l2cp 12p
+C2CN   c2n  l2cn 12p
+X2CN   l2cp ph1  l2cn 0     sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+X2CP   l2cp ph0  l2cn vdda  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
 R2SP   n2p  s2p  1k
 R2SN   n2n  s2n  1k
 C2SP   s2p  l2s  6p
 C2SN   s2n  l2s  6p
-R2LB   l2b  0    1G
-R2LC   l2c  0    1G
+R2LB   l2bp vcm  1G
+R2LC   l2cp vcm  1G
 R2LS   l2s  0    1G
 C2KP   o2p  0    10f
 C2KN   o2n  0    10f
-E2P    e2p  0    VOL='0.5*(v(o2p)-v(o2n))'
-E2N    e2n  0    VOL='-0.5*(v(o2p)-v(o2n))'
+E2P    e2p  0    VOL='vrefn+0.5*(v(o2p)-v(o2n))'
+E2N    e2n  0    VOL='vrefn-0.5*(v(o2p)-v(o2n))'
 R2P    e2p  n2p  1G
 R2N    e2n  n2n  1G
 EC2    vc2  0    VOL='(v(o2p)+v(o2n))/2-shift2'
@@ -126,24 +147,27 @@ RC2    vc2  xd2.cmc  10Meg
 * ------------------------------------------------------------------------
 * Common-mode loop, A_cm with CMC driven
 * ------------------------------------------------------------------------
-XA1    g3n  g3p  o3p  o3n  vcm  a1ib  ph1  ph0  vdda  0  ota2
+XA1    g3n  g3p  o3p  o3n  vcm  a1ib  ph1  ph0  ph0  ph1  vdda  0  ota2
 IA1    a1ib 0    5u
 C3IP   g3p  o3p  12p
 C3IN   g3n  o3n  12p
 C3GP   g3p  0    0.25p
 C3GN   g3n  0    0.25p
-R3BP   o3p  b3p  150
-R3BN   o3n  b3n  150
-C3BP   b3p  0    24p
-C3BN   b3n  0    24p
-E3P    e3p  0    VOL='0.5*(v(o3p)-v(o3n))'
-E3N    e3n  0    VOL='-0.5*(v(o3p)-v(o3n))'
+X3BPN  o3p  ph1  b3p  0     sg13_lv_nmos  w=100u l=0.13u  ng=20  ad=17p   as=20.4p  pd=134u ps=168u
+X3BPP  o3p  ph0  b3p  vdda  sg13_lv_pmos  w=100u l=0.13u  ng=20  ad=17p   as=20.4p  pd=134u ps=168u
+X3BNN  o3n  ph1  b3n  0     sg13_lv_nmos  w=100u l=0.13u  ng=20  ad=17p   as=20.4p  pd=134u ps=168u
+X3BNP  o3n  ph0  b3n  vdda  sg13_lv_pmos  w=100u l=0.13u  ng=20  ad=17p   as=20.4p  pd=134u ps=168u
+C3BP   b3p  r3   24p
+C3BN   b3n  r3   24p
+R3R    r3   vrefn  50
+E3P    e3p  0    VOL='vrefn+0.5*(v(o3p)-v(o3n))'
+E3N    e3n  0    VOL='vrefn-0.5*(v(o3p)-v(o3n))'
 R3P    e3p  g3p  1G
 R3N    e3n  g3n  1G
 EC3    vc3  0    VOL='(v(o3p)+v(o3n))/2-shift1'
 VX3    vc3  xa1.cmc  DC 0 AC 1
 
-XA2    g4n  g4p  o4p  o4n  vcm  a2ib  ph0  ph1  vdda  0  ota2
+XA2    g4n  g4p  o4p  o4n  vcm  a2ib  ph0  ph1  ph1  ph0  vdda  0  ota2
 IA2    a2ib 0    5u
 C4IP   g4p  o4p  12p
 C4IN   g4n  o4n  12p
@@ -151,8 +175,8 @@ C4GP   g4p  0    30p
 C4GN   g4n  0    30p
 C4KP   o4p  0    10f
 C4KN   o4n  0    10f
-E4P    e4p  0    VOL='0.5*(v(o4p)-v(o4n))'
-E4N    e4n  0    VOL='-0.5*(v(o4p)-v(o4n))'
+E4P    e4p  0    VOL='vrefn+0.5*(v(o4p)-v(o4n))'
+E4N    e4n  0    VOL='vrefn-0.5*(v(o4p)-v(o4n))'
 R4P    e4p  g4p  1G
 R4N    e4n  g4n  1G
 EC4    vc4  0    VOL='(v(o4p)+v(o4n))/2-shift2'
@@ -161,19 +185,23 @@ VX4    vc4  xa2.cmc  DC 0 AC 1
 * ------------------------------------------------------------------------
 * Common-mode loop, beta_cm with the outputs driven
 * ------------------------------------------------------------------------
-XB1    0  0  o5p  o5n  vcm  b1ib  ph1  ph0  vdda  0  ota2
+XB1    vrefn  vrefn  o5p  o5n  vcm  b1ib  ph1  ph0  ph0  ph1  vdda  0  ota2
 IB1    b1ib 0    5u
 VO5P   o5p  0    DC {vcmref} AC 1
 VO5N   o5n  0    DC {vcmref} AC 1
 VC5    vc5  0    {vcmref-shift1}
 RC5    vc5  xb1.cmc  10Meg
 
-XB2    0  0  o6p  o6n  vcm  b2ib  ph0  ph1  vdda  0  ota2
+XB2    vrefn  vrefn  o6p  o6n  vcm  b2ib  ph0  ph1  ph1  ph0  vdda  0  ota2
 IB2    b2ib 0    5u
 VO6P   o6p  0    DC {vcmref} AC 1
 VO6N   o6n  0    DC {vcmref} AC 1
 VC6    vc6  0    {vcmref-shift2}
 RC6    vc6  xb2.cmc  10Meg
+
+* The held instances have cap-only nodes, and without a shunt the
+* operating point fails at -40 C and falls back to a transient op.
+.option rshunt=1e12
 
 .control
 set units=degrees
@@ -208,8 +236,20 @@ alterparam shift1 = $sh1
 alterparam shift2 = $sh2
 reset
 
-* operating point, common-mode check
+* operating point, input and common-mode checks
+* A failed operating point falls back to a transient op, which leaves the
+* servos unsettled and the inputs far from VREFN. Input leakage into the
+* 1G feeds lifts them by about 0.1 V at ff_m40C_1v32.
 op
+let inerr = vector(4)
+let inerr[0] = abs((v(a1p)+v(a1n))/2 - v(vrefn))
+let inerr[1] = abs((v(a2p)+v(a2n))/2 - v(vrefn))
+let inerr[2] = abs((v(g3p)+v(g3n))/2 - v(vrefn))
+let inerr[3] = abs((v(g4p)+v(g4n))/2 - v(vrefn))
+if vecmax(inerr) > 0.15
+  echo "ota2_ac: held inputs more than 150 mV from VREFN"
+  quit 1
+end
 let errs = vector(5)
 let errs[0] = $cmtran
 let errs[1] = 1000*abs((v(o1p)+v(o1n))/2 - $vcmref)
@@ -269,14 +309,15 @@ meas ac cm_pm_p2 find pc2 at=$fc2
 let dc_gain_db = db(ma2[0])
 let ugf_mhz = f_u2/1e6
 let ugf_p1_mhz = f_u1/1e6
-* single-pole estimate from the P2 loop crossover, 150 ns of P2
+* single-pole estimates from the loop crossovers, 150 ns of each phase
 let settle_p2_pct = 100*exp(-2*pi*f_p2*150n)
+let settle_p1_pct = 100*exp(-2*pi*f_p1*150n)
 let pm_deg = min(pm_p1, pm_p2)
 let cm_pm_deg = min(cm_pm_p1, cm_pm_p2)
 let power_uw = $power
 print pm_p1 pm_p2 pm_deg
 print cm_pm_p1 cm_pm_p2 cm_pm_deg
-print dc_gain_db ugf_mhz ugf_p1_mhz settle_p2_pct
+print dc_gain_db ugf_mhz ugf_p1_mhz settle_p2_pct settle_p1_pct
 print power_uw
 rusage time
 .endc

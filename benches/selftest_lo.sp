@@ -70,6 +70,7 @@ RCNT   count  0  1meg
 * Run and measure
 * ---------------------------------------------------------------------------
 * Clock 1 is the CLK rise at t0 and clock 300 the rise at t0+299*per.
+.option acct
 .save v(count)
 * The project's tolerances (reltol 1e-4) are kept. Looser ones made the run
 * stop at clock edges with "timestep too small" (design notes).

@@ -86,16 +86,32 @@ def late_p2(t0, period, clocks):
 
 
 # ------------------------------------------------------------------------
-# int1: v1[k+1] - v1[k] = A0 x - B0 y
+# int1: v1[k+1] - v1[k] = A0 x + A3 x^3 - B0 y
 # ------------------------------------------------------------------------
+HD3_AMPLITUDE = 0.5  # -6 dBFS
+
+
 def int1_figures(record, t0, period, first, last, vdd):
     clocks = np.arange(first, last + 1)
     v1 = differential(record, "v1p", "v1n", late_p1(t0, period, np.append(clocks, last + 1)))
     x = differential(record, "xp", "xn", late_p1(t0, period, clocks))
     y = bit(record, "y", late_p2(t0, period, clocks), vdd)
-    found, residual = fit(np.diff(v1), {"x": x, "y": y})
-    return {"a0": found["x"], "b0": -found["y"], "offset_fs": found["offset"],
-            "fit_rms_fs": float(np.sqrt(np.mean(residual ** 2)))}
+    levels = np.unique(np.round(x / 0.02))
+    if levels.size < 7 or x.min() > -0.4 or x.max() < 0.4:
+        raise RecordError("x does not visit seven levels between -1/2 and +1/2 of full scale")
+    found, residual = fit(np.diff(v1), {"x": x, "x3": x ** 3, "y": y})
+    return {"a0": found["x"], "b0": -found["y"], "a3": found["x3"], "hd3_db": hd3_db(found["x"], found["x3"]),
+            "offset_fs": found["offset"], "fit_rms_fs": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def hd3_db(linear, cubic, amplitude=HD3_AMPLITUDE):
+    """Third harmonic against the fundamental for x = amplitude sin(wt)
+    through linear x + cubic x^3."""
+    third = abs(cubic) * amplitude ** 3 / 4
+    fundamental = abs(linear * amplitude + 3 * cubic * amplitude ** 3 / 4)
+    if fundamental == 0:
+        raise RecordError("the fit gives no fundamental")
+    return float(20 * np.log10(max(third, 1e-15) / fundamental))
 
 
 # ------------------------------------------------------------------------
@@ -115,22 +131,45 @@ def int2_figures(record, t0, period, first, last, vdd):
     figures = {"b1": found["w1"], "b2": -found["w2"], "a1": found["v1"], "c0": found["x"],
                "b3": b3, "b4": -found["y_now"] - b3, "offset_fs": found["offset"],
                "fit_rms_fs": float(np.sqrt(np.mean(residual ** 2)))}
-    figures["settle_residual_pct"] = settling(record, t0, period, clocks)
+    figures["settle_p2_pct"] = settling(record, "wp", "wn", p2_window(t0, period, clocks))
+    figures["settle_p1_pct"] = settling(record, "xdut.lb1p", "xdut.lb1n", p1_window(t0, period, clocks))
     return figures
 
 
-def settling(record, t0, period, clocks):
-    """Share of each P2 step still moving in the last eighth of the phase, median over clocks."""
-    start = late_p1(t0, period, clocks)
-    end = late_p2(t0, period, clocks) + 0.06 * period
-    tail = end - period / 16
-    at_end = differential(record, "wp", "wn", end)
-    step = np.abs(at_end - differential(record, "wp", "wn", start))
-    moving = np.abs(at_end - differential(record, "wp", "wn", tail))
+def p2_window(t0, period, clocks):
+    """Start of each P2 and its end, just before P2E falls at the next CLK rise."""
+    start = t0 + (clocks - 1) * period + 0.45 * period
+    return start, t0 + clocks * period - 2e-9, 0.5 * period
+
+
+def p1_window(t0, period, clocks):
+    """Start of each P1, while the bank is still shorted, and its end, just before P1E falls."""
+    start = t0 + (clocks - 1) * period
+    return start, start + 0.5 * period - 2e-9, 0.5 * period
+
+
+def settling(record, plus, minus, window):
+    """Residual left at the end of a phase, as a share of the phase's step,
+    median over the clocks that step by more than 2% of full scale.
+
+    Three samples a quarter and an eighth of the phase before its end give
+    the ratio of the last two intervals of a single-pole tail, and the rest
+    of the tail is extrapolated from it."""
+    start, end, length = window
+    at_start = differential(record, plus, minus, start)
+    early = differential(record, plus, minus, end - length / 4)
+    middle = differential(record, plus, minus, end - length / 8)
+    at_end = differential(record, plus, minus, end)
+    step = np.abs(at_end - at_start)
+    first, second = middle - early, at_end - middle
     large = step > 0.02
     if np.count_nonzero(large) < 5:
-        raise RecordError("fewer than five clocks move w by more than 2% of full scale")
-    return float(100 * np.median(moving[large] / step[large]))
+        raise RecordError(f"fewer than five phases move {plus} by more than 2% of full scale")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = second / first
+    decaying = (ratio > 0) & (ratio < 1)
+    rest = np.where(decaying, np.abs(second) * ratio / (1 - np.where(decaying, ratio, 0)), np.abs(second))
+    return float(100 * np.median(rest[large] / step[large]))
 
 
 SI_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -174,6 +213,16 @@ def deck_timing(path):
     return values["t0"], values["per"]
 
 
+def deck_fit_range(path):
+    """fit_first and fit_last as the deck defines them, or None for each."""
+    found = {}
+    for line in open(path).read().splitlines():
+        match = re.match(r"^\.param\s+(fit_first|fit_last)\s*=\s*(\d+)\s*$", line.strip(), re.IGNORECASE)
+        if match:
+            found[match.group(1).lower()] = int(match.group(2))
+    return found.get("fit_first"), found.get("fit_last")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("stage", choices=["int1", "int2"])
@@ -182,14 +231,21 @@ def main(argv=None):
     timing.add_argument("--deck", help="bench deck whose .param per and t0 give the timing")
     timing.add_argument("--t0", type=float, help="first CLK rising edge after reset, s")
     parser.add_argument("--period", type=float, default=354.31e-9, help="clock period, s, with --t0")
-    parser.add_argument("--first", type=int, required=True, help="first clock fitted")
-    parser.add_argument("--last", type=int, required=True, help="last clock fitted")
+    parser.add_argument("--first", type=int, help="first clock fitted (default: the deck's fit_first)")
+    parser.add_argument("--last", type=int, help="last clock fitted (default: the deck's fit_last)")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     options = parser.parse_args(argv)
+    t0, period = deck_timing(options.deck) if options.deck else (options.t0, options.period)
+    if options.deck and (options.first is None or options.last is None):
+        first, last = deck_fit_range(options.deck)
+        options.first = first if options.first is None else options.first
+        options.last = last if options.last is None else options.last
+    if options.first is None or options.last is None:
+        print("step_fit: needs --first and --last, or fit_first and fit_last in the deck", file=sys.stderr)
+        return 2
     if not np.isfinite(options.vdd) or options.last - options.first < 10:
         print("step_fit: needs --vdd (or SIGNOFF_VDD) and at least ten clocks", file=sys.stderr)
         return 2
-    t0, period = deck_timing(options.deck) if options.deck else (options.t0, options.period)
     figures = (int1_figures if options.stage == "int1" else int2_figures)(
         read_record(options.record), t0, period, options.first, options.last, options.vdd)
     for name, value in figures.items():

@@ -1,199 +1,192 @@
 * ------------------------------------------------------------------------
 * int2.sp   Second integrator, banks, DAC and output register
 * ------------------------------------------------------------------------
-* Charges into the virtual ground in P2 of clock n, normalised to Ci2:
-*   A1 v1[n-1], C0 x[n-1], B1 w[n-1], -B2 w[n-2], -B4 y[n-1] and
-*   -B3 (y[n-1] - y[n-2]).
-* B1 samples w on every P1. B2 uses two banks that alternate, each sampling
-* on its own P1 (crossed, for the sign) and holding for one clock before its
-* transfer. The B3 plates follow the register at all times, so the charge
-* they move is the change of y between the P1 and P2 samples. Mid-rail
-* plates are shorted side to side in P2 in place of a VCM switch, which
-* gives the same differential charge and none in common mode.
 
-.include bootswitch.sp
 .include ota2.sp
 
-.subckt int2 V1P V1N XP XN VREFP VREFN D CAP RST_N Y YB WP WN VCM IBIAS
-+ P1 P1E P2 P2E P1A P1B P2A P2B VDD VSS
+.subckt int2 V1P V1N XP XN VREFP VREFN D RST_N Y GPP GPN GNP GNN WP WN VCM IBIAS
++ P1 P1N P1E P2 P2N P2E P1A P1AN P1B P1BN P2A P2AN P2B P2BN VDD VSS
 
 * ------------------------------------------------------------------------
-* Output register, y[n-1] for the DACs and DOUT
+* Output register, captures on P2 rising
 * ------------------------------------------------------------------------
-XREG   YQ   YQN  CAP  D    RST_N  VDD  VSS  sg13g2_dfrbp_1
-XBY    Y    YQ   VDD  VSS  sg13g2_buf_2
-XBYB   YB   YQN  VDD  VSS  sg13g2_buf_2
+XREG  Y  YB  P2  D  RST_N  VDD  VSS  sg13g2_dfrbp_1
 
 * ------------------------------------------------------------------------
-* Local phase logic
+* DAC gating, read by int1 and B4
 * ------------------------------------------------------------------------
-XP1N   P1N  P1   VDD  VSS  sg13g2_inv_1
-XGPP   GPP  P2   Y    VDD  VSS  sg13g2_nand2_1
-XGPN   GPN  P2   YB   VDD  VSS  sg13g2_and2_1
-XGNP   GNP  P2   YB   VDD  VSS  sg13g2_nand2_1
-XGNN   GNN  P2   Y    VDD  VSS  sg13g2_and2_1
+* GPP = NAND(P2, Y), GPN = NOR(P2N, Y), GNP = NAND(P2, YB), GNN = NOR(P2N, YB)
+XGPPN1  GPP      P2   GPP_MID  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XGPPN2  GPP_MID  Y    VSS      VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XGPPP1  GPP      P2   VDD      VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XGPPP2  GPP      Y    VDD      VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XGNPN1  GNP      P2   GNP_MID  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XGNPN2  GNP_MID  YB   VSS      VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XGNPP1  GNP      P2   VDD      VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XGNPP2  GNP      YB   VDD      VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XGPNP1  GPN_MID  P2N  VDD      VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XGPNP2  GPN      Y    GPN_MID  VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XGPNN1  GPN      P2N  VSS      VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XGPNN2  GPN      Y    VSS      VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XGNNP1  GNN_MID  P2N  VDD      VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XGNNP2  GNN      YB   GNN_MID  VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XGNNN1  GNN      P2N  VSS      VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XGNNN2  GNN      YB   VSS      VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * ------------------------------------------------------------------------
-* A1 path, 1.8 pF, samples v1
+* Shared bottom plates
 * ------------------------------------------------------------------------
-XSA1P  V1P   LA1P  P1   VDD  VSS  bootswitch
-XSA1N  V1N   LA1N  P1   VDD  VSS  bootswitch
-XSA1S  LA1P  LA1N  P2   VDD  VSS  bootswitch
-XCA1P  RA1P  LA1P  cap_cmim  w=34.6u  l=34.6u
-XCA1N  RA1N  LA1N  cap_cmim  w=34.6u  l=34.6u
-XBA1P  RA1P  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XBA1N  RA1N  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTA1P  RA1P  P2E   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTA1N  RA1N  P2E   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* Every capacitor of a side shares BP or BN. P1E joins them to VREFN and
+* P2E to the virtual ground. A bank that holds has both plates floating,
+* so its charge stays put while the shared node moves.
+XBP  BP  P1E  VREFN  VSS  sg13_lv_nmos  w=40u  l=0.13u  ng=8  ad=6.8p  as=8.5p  pd=42.72u  ps=53.4u
+XBN  BN  P1E  VREFN  VSS  sg13_lv_nmos  w=40u  l=0.13u  ng=8  ad=6.8p  as=8.5p  pd=42.72u  ps=53.4u
+XTP  BP  P2E  VGP    VSS  sg13_lv_nmos  w=40u  l=0.13u  ng=8  ad=6.8p  as=8.5p  pd=42.72u  ps=53.4u
+XTN  BN  P2E  VGN    VSS  sg13_lv_nmos  w=40u  l=0.13u  ng=8  ad=6.8p  as=8.5p  pd=42.72u  ps=53.4u
 
 * ------------------------------------------------------------------------
-* C0 path, 1.2 pF, delayed feed-forward of x
+* A1, 1.8 pF, samples v1
 * ------------------------------------------------------------------------
-XSC0P  XP    LC0P  P1   VDD  VSS  bootswitch
-XSC0N  XN    LC0N  P1   VDD  VSS  bootswitch
-XSC0S  LC0P  LC0N  P2   VDD  VSS  bootswitch
-XCC0P  RC0P  LC0P  cap_cmim  w=28.25u  l=28.25u
-XCC0N  RC0N  LC0N  cap_cmim  w=28.25u  l=28.25u
-XBC0P  RC0P  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XBC0N  RC0N  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTC0P  RC0P  P2E   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTC0N  RC0N  P2E   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XSA1PN  V1P   P1   LA1P  VSS  sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XSA1PP  V1P   P1N  LA1P  VDD  sg13_lv_pmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XSA1NN  V1N   P1   LA1N  VSS  sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XSA1NP  V1N   P1N  LA1N  VDD  sg13_lv_pmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XSA1SN  LA1P  P2   LA1N  VSS  sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XSA1SP  LA1P  P2N  LA1N  VDD  sg13_lv_pmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XCA1P  BP  LA1P  cap_cmim  w=34.6u  l=34.6u
+XCA1N  BN  LA1N  cap_cmim  w=34.6u  l=34.6u
+
+* ------------------------------------------------------------------------
+* C0, 1.2 pF, delayed feed-forward of x
+* ------------------------------------------------------------------------
+XSC0PN  XP    P1   LC0P  VSS  sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XSC0PP  XP    P1N  LC0P  VDD  sg13_lv_pmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XSC0NN  XN    P1   LC0N  VSS  sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XSC0NP  XN    P1N  LC0N  VDD  sg13_lv_pmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XSC0SN  LC0P  P2   LC0N  VSS  sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XSC0SP  LC0P  P2N  LC0N  VDD  sg13_lv_pmos  w=10u  l=0.13u  ng=2  ad=1.7p  as=3.4p  pd=10.68u  ps=21.36u
+XCC0P  BP  LC0P  cap_cmim  w=28.25u  l=28.25u
+XCC0N  BN  LC0N  cap_cmim  w=28.25u  l=28.25u
 
 * ------------------------------------------------------------------------
 * B1 bank, 12 pF, +w[n-1] on every clock
 * ------------------------------------------------------------------------
-XSB1P  WP    LB1P  P1   VDD  VSS  bootswitch
-XSB1N  WN    LB1N  P1   VDD  VSS  bootswitch
-XSB1S  LB1P  LB1N  P2   VDD  VSS  bootswitch
-XCB1P1 RB1P  LB1P  cap_cmim  w=44.68u  l=44.68u
-XCB1P2 RB1P  LB1P  cap_cmim  w=44.68u  l=44.68u
-XCB1P3 RB1P  LB1P  cap_cmim  w=44.68u  l=44.68u
-XCB1P4 RB1P  LB1P  cap_cmim  w=44.68u  l=44.68u
-XCB1N1 RB1N  LB1N  cap_cmim  w=44.68u  l=44.68u
-XCB1N2 RB1N  LB1N  cap_cmim  w=44.68u  l=44.68u
-XCB1N3 RB1N  LB1N  cap_cmim  w=44.68u  l=44.68u
-XCB1N4 RB1N  LB1N  cap_cmim  w=44.68u  l=44.68u
-XBB1P  RB1P  P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u   ; 12 pF settles in a few ns
-XBB1N  RB1N  P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
-XTB1P  RB1P  P2E   VGP  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u   ; well below the OTA's own time constant
-XTB1N  RB1N  P2E   VGN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
+XSB1PN  WP    P1   LB1P  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB1PP  WP    P1N  LB1P  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB1NN  WN    P1   LB1N  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB1NP  WN    P1N  LB1N  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB1SN  LB1P  P2   LB1N  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB1SP  LB1P  P2N  LB1N  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XCB1P1  BP  LB1P  cap_cmim  w=44.68u  l=44.68u
+XCB1P2  BP  LB1P  cap_cmim  w=44.68u  l=44.68u
+XCB1P3  BP  LB1P  cap_cmim  w=44.68u  l=44.68u
+XCB1P4  BP  LB1P  cap_cmim  w=44.68u  l=44.68u
+XCB1N1  BN  LB1N  cap_cmim  w=44.68u  l=44.68u
+XCB1N2  BN  LB1N  cap_cmim  w=44.68u  l=44.68u
+XCB1N3  BN  LB1N  cap_cmim  w=44.68u  l=44.68u
+XCB1N4  BN  LB1N  cap_cmim  w=44.68u  l=44.68u
 
 * ------------------------------------------------------------------------
 * B2 bank a, 12 pF, samples -w on even P1, transfers on odd P2
 * ------------------------------------------------------------------------
-XSB2AP WN    LB2AP  P1A  VDD  VSS  bootswitch
-XSB2AN WP    LB2AN  P1A  VDD  VSS  bootswitch
-XSB2AS LB2AP LB2AN  P2B  VDD  VSS  bootswitch
-XC2AP1 RB2AP LB2AP  cap_cmim  w=44.68u  l=44.68u
-XC2AP2 RB2AP LB2AP  cap_cmim  w=44.68u  l=44.68u
-XC2AP3 RB2AP LB2AP  cap_cmim  w=44.68u  l=44.68u
-XC2AP4 RB2AP LB2AP  cap_cmim  w=44.68u  l=44.68u
-XC2AN1 RB2AN LB2AN  cap_cmim  w=44.68u  l=44.68u
-XC2AN2 RB2AN LB2AN  cap_cmim  w=44.68u  l=44.68u
-XC2AN3 RB2AN LB2AN  cap_cmim  w=44.68u  l=44.68u
-XC2AN4 RB2AN LB2AN  cap_cmim  w=44.68u  l=44.68u
-XBB2AP RB2AP P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u   ; grounds again while holding, a no-op
-XBB2AN RB2AN P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
-XTB2AP RB2AP P2B   VGP  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
-XTB2AN RB2AN P2B   VGN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
+XSB2APN  WN     P1A   LB2AP  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB2APP  WN     P1AN  LB2AP  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB2ANN  WP     P1A   LB2AN  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB2ANP  WP     P1AN  LB2AN  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB2ASN  LB2AP  P2B   LB2AN  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB2ASP  LB2AP  P2BN  LB2AN  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XC2AP1  BP  LB2AP  cap_cmim  w=44.68u  l=44.68u
+XC2AP2  BP  LB2AP  cap_cmim  w=44.68u  l=44.68u
+XC2AP3  BP  LB2AP  cap_cmim  w=44.68u  l=44.68u
+XC2AP4  BP  LB2AP  cap_cmim  w=44.68u  l=44.68u
+XC2AN1  BN  LB2AN  cap_cmim  w=44.68u  l=44.68u
+XC2AN2  BN  LB2AN  cap_cmim  w=44.68u  l=44.68u
+XC2AN3  BN  LB2AN  cap_cmim  w=44.68u  l=44.68u
+XC2AN4  BN  LB2AN  cap_cmim  w=44.68u  l=44.68u
 
 * ------------------------------------------------------------------------
 * B2 bank b, 12 pF, samples -w on odd P1, transfers on even P2
 * ------------------------------------------------------------------------
-XSB2BP WN    LB2BP  P1B  VDD  VSS  bootswitch
-XSB2BN WP    LB2BN  P1B  VDD  VSS  bootswitch
-XSB2BS LB2BP LB2BN  P2A  VDD  VSS  bootswitch
-XC2BP1 RB2BP LB2BP  cap_cmim  w=44.68u  l=44.68u
-XC2BP2 RB2BP LB2BP  cap_cmim  w=44.68u  l=44.68u
-XC2BP3 RB2BP LB2BP  cap_cmim  w=44.68u  l=44.68u
-XC2BP4 RB2BP LB2BP  cap_cmim  w=44.68u  l=44.68u
-XC2BN1 RB2BN LB2BN  cap_cmim  w=44.68u  l=44.68u
-XC2BN2 RB2BN LB2BN  cap_cmim  w=44.68u  l=44.68u
-XC2BN3 RB2BN LB2BN  cap_cmim  w=44.68u  l=44.68u
-XC2BN4 RB2BN LB2BN  cap_cmim  w=44.68u  l=44.68u
-XBB2BP RB2BP P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
-XBB2BN RB2BN P1E   VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
-XTB2BP RB2BP P2A   VGP  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
-XTB2BN RB2BN P2A   VGN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.58p  as=0.96p  pd=4.58u  ps=7.16u
+XSB2BPN  WN     P1B   LB2BP  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB2BPP  WN     P1BN  LB2BP  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB2BNN  WP     P1B   LB2BN  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB2BNP  WP     P1BN  LB2BN  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB2BSN  LB2BP  P2A   LB2BN  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB2BSP  LB2BP  P2AN  LB2BN  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XC2BP1  BP  LB2BP  cap_cmim  w=44.68u  l=44.68u
+XC2BP2  BP  LB2BP  cap_cmim  w=44.68u  l=44.68u
+XC2BP3  BP  LB2BP  cap_cmim  w=44.68u  l=44.68u
+XC2BP4  BP  LB2BP  cap_cmim  w=44.68u  l=44.68u
+XC2BN1  BN  LB2BN  cap_cmim  w=44.68u  l=44.68u
+XC2BN2  BN  LB2BN  cap_cmim  w=44.68u  l=44.68u
+XC2BN3  BN  LB2BN  cap_cmim  w=44.68u  l=44.68u
+XC2BN4  BN  LB2BN  cap_cmim  w=44.68u  l=44.68u
 
 * ------------------------------------------------------------------------
 * B3, 1.8 pF, plates follow the register
 * ------------------------------------------------------------------------
-XD3PP  LB3P  YB   VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XD3PN  LB3P  YB   VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XD3NP  LB3N  Y    VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XD3NN  LB3N  Y    VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XCB3P  RB3P  LB3P  cap_cmim  w=34.6u  l=34.6u
-XCB3N  RB3N  LB3N  cap_cmim  w=34.6u  l=34.6u
-XBB3P  RB3P  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XBB3N  RB3N  P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTB3P  RB3P  P2E   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XTB3N  RB3N  P2E   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XD3PP  LB3P  YB  VREFP  VDD  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XD3PN  LB3P  YB  VREFN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XD3NP  LB3N  Y   VREFP  VDD  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XD3NN  LB3N  Y   VREFN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XCB3P  BP  LB3P  cap_cmim  w=34.6u  l=34.6u
+XCB3N  BN  LB3N  cap_cmim  w=34.6u  l=34.6u
 
 * ------------------------------------------------------------------------
-* B4, two 0.6 pF halves with opposite P1 levels, DAC level in P2
+* B4, 1.2 pF, shorted in P1, DAC level in P2
 * ------------------------------------------------------------------------
-* The opposite P1 levels cancel the constant charge that either half alone
-* would add, and neither half needs a mid-rail switch.
-XD4APH LB4AP P1N  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XD4APP LB4AP GPP  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XD4APN LB4AP GPN  VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XD4BPL LB4BP P1   VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XD4BPP LB4BP GPP  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XD4BPN LB4BP GPN  VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XD4ANL LB4AN P1   VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XD4ANP LB4AN GNP  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XD4ANN LB4AN GNN  VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XD4BNH LB4BN P1N  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XD4BNP LB4BN GNP  VREFP  VDD  sg13_lv_pmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XD4BNN LB4BN GNN  VREFN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XC4AP  RB4AP LB4AP  cap_cmim  w=19.95u  l=19.95u
-XC4BP  RB4BP LB4BP  cap_cmim  w=19.95u  l=19.95u
-XC4AN  RB4AN LB4AN  cap_cmim  w=19.95u  l=19.95u
-XC4BN  RB4BN LB4BN  cap_cmim  w=19.95u  l=19.95u
-XB4AP  RB4AP P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XB4BP  RB4BP P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XB4AN  RB4AN P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XB4BN  RB4BN P1E   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XT4AP  RB4AP P2E   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XT4BP  RB4BP P2E   VGP  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XT4AN  RB4AN P2E   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XT4BN  RB4BN P2E   VGN  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* The plates sit at VREFP and VREFN after each P2, so the P1 short
+* leaves both exactly at VCM without a VCM switch.
+XSB4SN  LB4P  P1   LB4N   VSS  sg13_lv_nmos  w=5u  l=0.13u  ng=1  ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XSB4SP  LB4P  P1N  LB4N   VDD  sg13_lv_pmos  w=5u  l=0.13u  ng=1  ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XD4PP   LB4P  GPP  VREFP  VDD  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
+XD4PN   LB4P  GPN  VREFN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
+XD4NP   LB4N  GNP  VREFP  VDD  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
+XD4NN   LB4N  GNN  VREFN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
+XCB4P  BP  LB4P  cap_cmim  w=28.25u  l=28.25u
+XCB4N  BN  LB4N  cap_cmim  w=28.25u  l=28.25u
 
 * ------------------------------------------------------------------------
 * Integrating capacitors, 12 pF a side
 * ------------------------------------------------------------------------
-XIP1   VGP  WP   cap_cmim  w=44.68u  l=44.68u
-XIP2   VGP  WP   cap_cmim  w=44.68u  l=44.68u
-XIP3   VGP  WP   cap_cmim  w=44.68u  l=44.68u
-XIP4   VGP  WP   cap_cmim  w=44.68u  l=44.68u
-XIN1   VGN  WN   cap_cmim  w=44.68u  l=44.68u
-XIN2   VGN  WN   cap_cmim  w=44.68u  l=44.68u
-XIN3   VGN  WN   cap_cmim  w=44.68u  l=44.68u
-XIN4   VGN  WN   cap_cmim  w=44.68u  l=44.68u
+XIP1  VGP  WP  cap_cmim  w=44.68u  l=44.68u
+XIP2  VGP  WP  cap_cmim  w=44.68u  l=44.68u
+XIP3  VGP  WP  cap_cmim  w=44.68u  l=44.68u
+XIP4  VGP  WP  cap_cmim  w=44.68u  l=44.68u
+XIN1  VGN  WN  cap_cmim  w=44.68u  l=44.68u
+XIN2  VGN  WN  cap_cmim  w=44.68u  l=44.68u
+XIN3  VGN  WN  cap_cmim  w=44.68u  l=44.68u
+XIN4  VGN  WN  cap_cmim  w=44.68u  l=44.68u
 
 * ------------------------------------------------------------------------
 * Virtual-ground and output reset, as in int1
 * ------------------------------------------------------------------------
-XRSI   RSTB  RST_N  VDD  VSS  sg13g2_inv_1
-XRSP   VGP   RSTB   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XRSN   VGN   RSTB   VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XRSO   WP   WN    RSTB  VDD  VSS  bootswitch
+XRSIN  RSTB  RST_N  VSS    VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+XRSIP  RSTB  RST_N  VDD    VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+XRSP   VGP   RSTB   VREFN  VSS  sg13_lv_nmos  w=10u   l=0.13u  ng=2  ad=1.7p   as=3.4p   pd=10.68u  ps=21.36u
+XRSN   VGN   RSTB   VREFN  VSS  sg13_lv_nmos  w=10u   l=0.13u  ng=2  ad=1.7p   as=3.4p   pd=10.68u  ps=21.36u
+XRSON  WP    RSTB   WN     VSS  sg13_lv_nmos  w=10u   l=0.13u  ng=2  ad=1.7p   as=3.4p   pd=10.68u  ps=21.36u
+XRSOP  WP    RST_N  WN     VDD  sg13_lv_pmos  w=10u   l=0.13u  ng=2  ad=1.7p   as=3.4p   pd=10.68u  ps=21.36u
 
 * ------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------
-XOTA   VGN  VGP  WP   WN   VCM  IBIAS  P1  P2  VDD  VSS  ota2
+XOTA  VGN  VGP  WP  WN  VCM  IBIAS  P1  P1N  P2  P2N  VDD  VSS  ota2
 
 * wire loads
-* Virtual-ground and output wiring is counted in the amplifier file.
-CW1    LB1P  VSS  40f
-CW2    LB1N  VSS  40f
-CW3    LB2AP VSS  40f
-CW4    LB2AN VSS  40f
-CW5    LB2BP VSS  40f
-CW6    LB2BN VSS  40f
-CW7    Y     VSS  60f
-CW8    YB    VSS  60f
+CW1   BP     VSS  150f
+CW2   BN     VSS  150f
+CW3   LB1P   VSS  40f
+CW4   LB1N   VSS  40f
+CW5   LB2AP  VSS  40f
+CW6   LB2AN  VSS  40f
+CW7   LB2BP  VSS  40f
+CW8   LB2BN  VSS  40f
+CW9   Y      VSS  30f
+CW10  YB     VSS  30f
+CW11  GPP    VSS  20f
+CW12  GPN    VSS  20f
+CW13  GNP    VSS  20f
+CW14  GNN    VSS  20f
 
 .ends int2

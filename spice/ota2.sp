@@ -2,7 +2,7 @@
 * ota2.sp   Folded cascode OTA of int2, switched-capacitor CMFB
 * ------------------------------------------------------------------------
 
-.subckt ota2 INP INN OUTP OUTN VCM IBIAS P1 P2 VDD VSS
+.subckt ota2 INP INN OUTP OUTN VCM IBIAS P1 P1N P2 P2N VDD VSS
 
 * ------------------------------------------------------------------------
 * Bias
@@ -10,35 +10,39 @@
 * reference diode, 5 uA sunk by the bias block
 XMB0   IBIAS  IBIAS  VDD   VDD  sg13_lv_pmos  w=4u   l=1u    ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u   ; wide, so the PMOS sources run at low VDSAT
 
-* CMFB reference, scaled replica of a fold sink and its cascode
+* CMFB reference, scaled replica of a fold sink and its cascode, 5 uA
+* At half this current the common-mode error spread over 16 mV across the
+* corners, against 10 mV here.
 XMB1   VBN    IBIAS  VDD   VDD  sg13_lv_pmos  w=4u   l=1u    ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-XMB7   VBN    VBC    VBX   VSS  sg13_lv_nmos  w=10.8u l=4u   ng=1  ad=3.67p  as=3.67p  pd=22.3u  ps=22.3u   ; cascode gives the sink replica the fold node's VDS
-XMB2   VBX    VBN    VSS   VSS  sg13_lv_nmos  w=7.4u l=2.5u  ng=1  ad=2.52p  as=2.52p  pd=15.5u  ps=15.5u   ; replica of the sinks, tuned to the needed CMC over the corners
+XMB7   VBN    VBC    VBX   VSS  sg13_lv_nmos  w=10.8u l=4u   ng=2  ad=1.84p  as=2.75p  pd=12.2u  ps=18.3u   ; cascode gives the sink replica the fold node's VDS
+XMB2   VBX    VBN    VSS   VSS  sg13_lv_nmos  w=8.25u l=2.5u ng=1  ad=2.8p   as=2.8p   pd=17.2u  ps=17.2u   ; replica of the sinks, tuned to the needed CMC over the corners
 
-* replica cascode gate
-XMB3   VBC    IBIAS  VDD   VDD  sg13_lv_pmos  w=4u   l=1u    ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-XMB4   VBC    VBC    VSS   VSS  sg13_lv_nmos  w=1u   l=4u    ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   ; puts the replica drain near the boosted fold nodes
+* replica cascode gate, 1.25 uA
+XMB3   VBC    IBIAS  VDD   VDD  sg13_lv_pmos  w=1u   l=1u    ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMB4   VBC    VBC    VSS   VSS  sg13_lv_nmos  w=0.5u l=8u    ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   ; puts the replica drain near the boosted fold nodes
 
 * PMOS cascode gate
-XMB5   VBP    VBN    VSS   VSS  sg13_lv_nmos  w=7.4u l=2.5u  ng=1  ad=2.52p  as=2.52p  pd=15.5u  ps=15.5u
-XMB6   VBP    VBP    VDD   VDD  sg13_lv_pmos  w=1u   l=1u     ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   ; keeps the top sources out of triode
+XMB5   VBP    VBN    VSS   VSS  sg13_lv_nmos  w=4.1u l=2.5u  ng=1  ad=1.39p  as=1.39p  pd=8.8u   ps=8.8u
+XMB6   VBP    VBP    VDD   VDD  sg13_lv_pmos  w=0.5u l=1u    ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   ; keeps the top sources out of triode
 
 * ------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------
-* tail, 120 uA
-XM0    TAIL   IBIAS  VDD   VDD  sg13_lv_pmos  w=96u  l=1u    ng=16 ad=16.3p  as=17.4p  pd=103u   ps=110u
+* tail, 100 uA
+XM0    TAIL   IBIAS  VDD   VDD  sg13_lv_pmos  w=80u  l=1u    ng=16 ad=13.6p  as=14.5p  pd=86u    ps=92u
 
-* input pair, body at VDD, which raises the tail and leaves room for the fold nodes
-XM1    FN     INP    TAIL  VDD  sg13_lv_pmos  w=192u l=0.8u  ng=16 ad=32.6p  as=34.7p  pd=206u   ps=220u    ; near weak inversion, 1 mS at 60 uA, long L for the fold node
-XM2    FP     INN    TAIL  VDD  sg13_lv_pmos  w=192u l=0.8u  ng=16 ad=32.6p  as=34.7p  pd=206u   ps=220u
+* input pair, near weak inversion for a high gm/Id at 105 C
+* The wells sit on the tail, which lowers the threshold and leaves the
+* tail room at the 0.3 V input common mode and at ss_m40C_1v08.
+XM1    FN     INP    TAIL  TAIL sg13_lv_pmos  w=320u l=0.4u  ng=32 ad=27.2p  as=28.9p  pd=337u   ps=358u
+XM2    FP     INN    TAIL  TAIL sg13_lv_pmos  w=320u l=0.4u  ng=32 ad=27.2p  as=28.9p  pd=337u   ps=358u
 
 * ------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------
-* fold sinks, 92 uA, gate driven by the CMFB
-XM3    FP     CMC    VSS   VSS  sg13_lv_nmos  w=120u l=2.5u  ng=12 ad=20.4p  as=22.1p  pd=130u   ps=141u    ; long L, the NMOS output conductance limits the DC gain
-XM4    FN     CMC    VSS   VSS  sg13_lv_nmos  w=120u l=2.5u  ng=12 ad=20.4p  as=22.1p  pd=130u   ps=141u
+* fold sinks, 80 uA, gate driven by the CMFB
+XM3    FP     CMC    VSS   VSS  sg13_lv_nmos  w=104u l=2.5u  ng=8  ad=17.7p  as=19.8p  pd=113u   ps=126u    ; long L, the NMOS output conductance limits the DC gain
+XM4    FN     CMC    VSS   VSS  sg13_lv_nmos  w=104u l=2.5u  ng=8  ad=17.7p  as=19.8p  pd=113u   ps=126u
 
 * NMOS cascodes
 XM5    OUTP   GP     FP    VSS  sg13_lv_nmos  w=16u  l=1u    ng=4  ad=2.72p  as=3.81p  pd=19.4u  ps=27.1u   ; small, so the booster loop stays fast
@@ -47,55 +51,48 @@ XM6    OUTN   GN     FN    VSS  sg13_lv_nmos  w=16u  l=1u    ng=4  ad=2.72p  as=
 * cascode boosters
 * The NMOS sinks have an Early voltage near 2 V even at long L, so their
 * cascodes are regulated. Each booster also sets its fold node at its own
-* VGS, about 0.25 V.
+* VGS, 0.2 to 0.3 V over the corners.
 XM11   GP     FP     VSS   VSS  sg13_lv_nmos  w=12u  l=2u    ng=2  ad=2.04p  as=3.06p  pd=15.4u  ps=23.1u
 XM12   GN     FN     VSS   VSS  sg13_lv_nmos  w=12u  l=2u    ng=2  ad=2.04p  as=3.06p  pd=15.4u  ps=23.1u
-XM13   GP     IBIAS  VDD   VDD  sg13_lv_pmos  w=2u   l=1u    ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   ; 2.5 uA
-XM14   GN     IBIAS  VDD   VDD  sg13_lv_pmos  w=2u   l=1u    ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XM13   GP     IBIAS  VDD   VDD  sg13_lv_pmos  w=1.2u l=1u    ng=1  ad=0.41p  as=0.41p  pd=3.08u  ps=3.08u   ; 1.5 uA
+XM14   GN     IBIAS  VDD   VDD  sg13_lv_pmos  w=1.2u l=1u    ng=1  ad=0.41p  as=0.41p  pd=3.08u  ps=3.08u
 
 * PMOS cascodes
-XM7    OUTP   VBP    SP    VDD  sg13_lv_pmos  w=64u  l=1u    ng=8  ad=10.9p  as=12.2p  pd=72.6u  ps=81.6u   ; low VDSAT, 0.48 V shared with the source at 1.08 V
-XM8    OUTN   VBP    SN    VDD  sg13_lv_pmos  w=64u  l=1u    ng=8  ad=10.9p  as=12.2p  pd=72.6u  ps=81.6u
+XM7    OUTP   VBP    SP    VDD  sg13_lv_pmos  w=58u  l=1u    ng=8  ad=9.86p  as=11.1p  pd=65.8u  ps=74u     ; low VDSAT, 0.48 V shared with the source at 1.08 V
+XM8    OUTN   VBP    SN    VDD  sg13_lv_pmos  w=58u  l=1u    ng=8  ad=9.86p  as=11.1p  pd=65.8u  ps=74u
 
-* top sources, 33 uA
-XM9    SP     IBIAS  VDD   VDD  sg13_lv_pmos  w=28u  l=1u    ng=4  ad=4.76p  as=5.95p  pd=32.7u  ps=40.9u
-XM10   SN     IBIAS  VDD   VDD  sg13_lv_pmos  w=28u  l=1u    ng=4  ad=4.76p  as=5.95p  pd=32.7u  ps=40.9u
+* top sources, 30 uA
+XM9    SP     IBIAS  VDD   VDD  sg13_lv_pmos  w=24u  l=1u    ng=4  ad=4.08p  as=5.1p   pd=28.1u  ps=35.1u
+XM10   SN     IBIAS  VDD   VDD  sg13_lv_pmos  w=24u  l=1u    ng=4  ad=4.08p  as=5.1p   pd=28.1u  ps=35.1u
 
 * ------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ------------------------------------------------------------------------
 * Cc senses the output common mode onto CMC at all times. Cs is charged
 * to VCM - VBN in P2 and joins Cc in P1, so CMC settles at VBN with the
-* outputs at VCM. Every switch is a small transmission gate, which is
-* enough for 100 fF even at ss and -40 C because the refresh needs no
-* full settling in one clock.
-XIP1   P1B    P1     VDD   VSS  sg13g2_inv_1
-XIP2   P2B    P2     VDD   VSS  sg13g2_inv_1
-
+* outputs at VCM. Both Cs share one bottom plate. Every switch is a small
+* transmission gate, which is enough for 100 fF even at ss and -40 C
+* because the refresh needs no full settling in one clock.
 XCCP   OUTP   CMC    cap_cmim  w=11.5u  l=11.5u
 XCCN   OUTN   CMC    cap_cmim  w=11.5u  l=11.5u
-XCSP   CSTP   CSBP   cap_cmim  w=8.2u   l=8.2u
-XCSN   CSTN   CSBN   cap_cmim  w=8.2u   l=8.2u
+XCSP   CSTP   CSB    cap_cmim  w=8.2u   l=8.2u
+XCSN   CSTN   CSB    cap_cmim  w=8.2u   l=8.2u
 
 * Cs to the outputs and CMC in P1
 XS1N   OUTP   P1     CSTP  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS1P   OUTP   P1B    CSTP  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XS1P   OUTP   P1N    CSTP  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 XS2N   OUTN   P1     CSTN  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS2P   OUTN   P1B    CSTN  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS3N   CMC    P1     CSBP  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS3P   CMC    P1B    CSBP  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS4N   CMC    P1     CSBN  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS4P   CMC    P1B    CSBN  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XS2P   OUTN   P1N    CSTN  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XS3N   CMC    P1     CSB   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XS3P   CMC    P1N    CSB   VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
 * Cs to VCM and VBN in P2
 XS5N   VCM    P2     CSTP  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS5P   VCM    P2B    CSTP  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XS5P   VCM    P2N    CSTP  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 XS6N   VCM    P2     CSTN  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS6P   VCM    P2B    CSTN  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS7N   VBN    P2     CSBP  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS7P   VBN    P2B    CSBP  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS8N   VBN    P2     CSBN  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XS8P   VBN    P2B    CSBN  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XS6P   VCM    P2N    CSTN  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XS7N   VBN    P2     CSB   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XS7P   VBN    P2N    CSB   VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
 * wire loads
 CW1    INP    VSS  150f

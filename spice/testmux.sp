@@ -29,15 +29,12 @@ XC4   TAP_LO  VSS  cap_cmim  w=50u  l=50u
 * ---------------------------------------------------------------------------
 * Select decoding
 * ---------------------------------------------------------------------------
-XI1   TEST_B   TEST     VDD  VSS  sg13g2_inv_1
-XI2   TEST_T   TEST_B   VDD  VSS  sg13g2_inv_1
-XI3   LEVEL_B  LEVEL    VDD  VSS  sg13g2_inv_1
-
-* HIGH puts TAP_HI on XP and TAP_LO on XN, LOW the reverse
-XN1   HIGH_B   TEST     LEVEL    VDD  VSS  sg13g2_nand2_1
-XI4   HIGH     HIGH_B   VDD      VSS  sg13g2_inv_1
-XN2   LOW_B    TEST     LEVEL_B  VDD  VSS  sg13g2_nand2_1
-XI5   LOW      LOW_B    VDD      VSS  sg13g2_inv_1
+* TEST and LEVEL are full-swing inputs and drive the PMOS and NMOS gates
+* themselves, so only their inverses are made here.
+XMI1  TEST_B   TEST   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u  ng=1  ad=0.25p  as=0.25p  pd=2.16u  ps=2.16u
+XMI2  TEST_B   TEST   VDD  VDD  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  ad=0.38p  as=0.38p  pd=2.92u  ps=2.92u
+XMI3  LEVEL_B  LEVEL  VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u  ng=1  ad=0.25p  as=0.25p  pd=2.16u  ps=2.16u
+XMI4  LEVEL_B  LEVEL  VDD  VDD  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  ad=0.38p  as=0.38p  pd=2.92u  ps=2.92u
 
 * ---------------------------------------------------------------------------
 * Transmission gates
@@ -48,21 +45,25 @@ XI5   LOW      LOW_B    VDD      VSS  sg13g2_inv_1
 
 * input path
 XM1   XP  TEST_B  INP     VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u  ; ss_m40C_1v08 low side
-XM2   XP  TEST_T  INP     VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u  ; ss_m40C_1v08 high side
+XM2   XP  TEST    INP     VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u  ; ss_m40C_1v08 high side
 XM3   XN  TEST_B  INN     VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u  ; ss_m40C_1v08 low side
-XM4   XN  TEST_T  INN     VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u  ; ss_m40C_1v08 high side
+XM4   XN  TEST    INN     VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u  ; ss_m40C_1v08 high side
 
-* positive test level
-XM5   XP  HIGH    TAP_HI  VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u
-XM6   XP  HIGH_B  TAP_HI  VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u
-XM7   XN  HIGH    TAP_LO  VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u
-XM8   XN  HIGH_B  TAP_LO  VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u
+* test level, switched in by TEST
+XM5   XP  TEST    LEV_P   VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u
+XM6   XP  TEST_B  LEV_P   VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u
+XM7   XN  TEST    LEV_N   VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u
+XM8   XN  TEST_B  LEV_N   VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u
 
-* negative test level
-XM9   XP  LOW     TAP_LO  VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u
-XM10  XP  LOW_B   TAP_LO  VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u
-XM11  XN  LOW     TAP_HI  VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u
-XM12  XN  LOW_B   TAP_HI  VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u
+* tap order, TAP_HI on XP for LEVEL = 1
+XM9   LEV_P  LEVEL    TAP_HI  VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u
+XM10  LEV_P  LEVEL_B  TAP_HI  VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u
+XM11  LEV_P  LEVEL_B  TAP_LO  VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u
+XM12  LEV_P  LEVEL    TAP_LO  VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u
+XM13  LEV_N  LEVEL    TAP_LO  VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u
+XM14  LEV_N  LEVEL_B  TAP_LO  VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u
+XM15  LEV_N  LEVEL_B  TAP_HI  VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=6  ad=5.7p  as=7.2p  pd=32.28u  ps=42.88u
+XM16  LEV_N  LEVEL    TAP_HI  VDD  sg13_lv_pmos  w=40u  l=0.13u  ng=8  ad=7.6p  as=9.1p  pd=43.04u  ps=53.64u
 
 * ---------------------------------------------------------------------------
 * wire loads
@@ -72,11 +73,8 @@ CW2   TAP_LO   VSS  20f
 CW3   XP       VSS  30f
 CW4   XN       VSS  30f
 CW5   TEST_B   VSS  10f
-CW6   TEST_T   VSS  10f
-CW7   LEVEL_B  VSS  5f
-CW8   HIGH     VSS  10f
-CW9   HIGH_B   VSS  10f
-CW10  LOW      VSS  10f
-CW11  LOW_B    VSS  10f
+CW6   LEVEL_B  VSS  10f
+CW7   LEV_P    VSS  20f
+CW8   LEV_N    VSS  20f
 
 .ends testmux

@@ -33,12 +33,16 @@ def clock_of(time):
 # ------------------------------------------------------------------------
 # int1
 # ------------------------------------------------------------------------
-def int1_signals(a0, b0, clocks=44, offset=0.0):
-    x = np.where(np.arange(clocks + 3) < 22, 0.25, -0.25)
+LEVELS = np.array([-0.5, -1 / 3, -1 / 6, 0.0, 1 / 6, 1 / 3, 0.5])
+SEQUENCE = [3, 6, 1, 4, 0, 5, 2, 6, 3, 0, 4, 1, 5, 2]
+
+
+def int1_signals(a0, b0, clocks=64, offset=0.0, a3=0.0, levels=LEVELS):
+    x = np.array([levels[SEQUENCE[k % len(SEQUENCE)] % len(levels)] for k in range(clocks + 3)])
     v1, y = np.zeros(clocks + 3), np.zeros(clocks + 3)
     for k in range(1, clocks + 2):
         y[k] = 1.0 if v1[k] > 0 else -1.0
-        v1[k + 1] = v1[k] + a0 * x[k] - b0 * y[k] + offset
+        v1[k + 1] = v1[k] + a0 * x[k] + a3 * x[k] ** 3 - b0 * y[k] + offset
     time = grid(clocks)
     k = np.clip(clock_of(time), 0, clocks + 1)
     phase = (time - T0) / PERIOD - (k - 1)
@@ -50,30 +54,54 @@ def int1_signals(a0, b0, clocks=44, offset=0.0):
             "xp": 0.6 + 0.3 * x[k], "xn": 0.6 - 0.3 * x[k], "y": np.where(held_y > 0, VDD, 0.0)}
 
 
-def test_int1_known_answer(tmp_path):
+INT1_NAMES = ["v1p", "v1n", "xp", "xn", "y"]
+
+
+def int1_fit(tmp_path, signals, first=3, last=60):
     path = tmp_path / "int1.dat"
-    write_record(path, int1_signals(0.1, 0.1), ["v1p", "v1n", "xp", "xn", "y"])
-    found = step_fit.int1_figures(step_fit.read_record(path), T0, PERIOD, 3, 42, VDD)
+    write_record(path, signals, INT1_NAMES)
+    return step_fit.int1_figures(step_fit.read_record(path), T0, PERIOD, first, last, VDD)
+
+
+def test_int1_known_answer(tmp_path):
+    found = int1_fit(tmp_path, int1_signals(0.1, 0.1))
     assert found["a0"] == pytest.approx(0.1, rel=1e-3)
     assert found["b0"] == pytest.approx(0.1, rel=1e-3)
+    assert abs(found["a3"]) < 1e-5
 
 
 def test_int1_unequal_and_doubled(tmp_path):
-    path = tmp_path / "int1.dat"
-    write_record(path, int1_signals(0.2, 0.05, offset=0.003), ["v1p", "v1n", "xp", "xn", "y"])
-    found = step_fit.int1_figures(step_fit.read_record(path), T0, PERIOD, 3, 42, VDD)
+    found = int1_fit(tmp_path, int1_signals(0.2, 0.05, offset=0.003))
     assert found["a0"] == pytest.approx(0.2, rel=1e-3)
     assert found["b0"] == pytest.approx(0.05, rel=1e-3)
     assert found["offset_fs"] == pytest.approx(0.003, abs=1e-4)
 
 
 def test_int1_swapped_dac_sign(tmp_path):
-    path = tmp_path / "int1.dat"
     signals = int1_signals(0.1, 0.1)
     signals["y"] = VDD - signals["y"]
-    write_record(path, signals, ["v1p", "v1n", "xp", "xn", "y"])
-    found = step_fit.int1_figures(step_fit.read_record(path), T0, PERIOD, 3, 42, VDD)
-    assert found["b0"] == pytest.approx(-0.1, rel=1e-3)
+    assert int1_fit(tmp_path, signals)["b0"] == pytest.approx(-0.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("cubic", [-0.004, 0.008])
+def test_int1_known_cubic(tmp_path, cubic):
+    found = int1_fit(tmp_path, int1_signals(0.1, 0.1, a3=cubic))
+    assert found["a3"] == pytest.approx(cubic, rel=1e-2)
+    assert found["a0"] == pytest.approx(0.1, rel=1e-3)
+    # x = 0.5 sin: third harmonic a3 / 32, fundamental 0.05 + 3 a3 / 32
+    expected = 20 * np.log10(abs(cubic) / 32 / abs(0.05 + 3 * cubic / 32))
+    assert found["hd3_db"] == pytest.approx(expected, abs=0.05)
+
+
+def test_hd3_grows_with_the_cubic():
+    assert step_fit.hd3_db(0.1, 0.002) == pytest.approx(step_fit.hd3_db(0.1, 0.001) + 6.02, abs=0.05)
+    assert step_fit.hd3_db(0.1, 0.001) < step_fit.hd3_db(0.05, 0.001)
+
+
+def test_int1_three_levels_fail(tmp_path):
+    signals = int1_signals(0.1, 0.1, levels=np.array([-0.25, 0.0, 0.25]))
+    with pytest.raises(step_fit.RecordError):
+        int1_fit(tmp_path, signals)
 
 
 # ------------------------------------------------------------------------
@@ -82,7 +110,7 @@ def test_int1_swapped_dac_sign(tmp_path):
 COEFFICIENTS = {"a1": 0.15, "c0": 0.1, "b1": 1.0, "b2": 1.0, "b3": 0.15, "b4": 0.1}
 
 
-def int2_signals(values, clocks=84, tau=None):
+def int2_signals(values, clocks=84, tau=None, tau_bank=None):
     index = np.arange(clocks + 3)
     v1 = 0.05 * np.sin(2 * np.pi * index / 37)
     x = 0.1 * np.sin(2 * np.pi * index / 61)
@@ -100,12 +128,18 @@ def int2_signals(values, clocks=84, tau=None):
         settled = np.where(phase >= 0.5, 1 - np.exp(-since / tau), 0.0)
     held_w = w[k - 1] + (w[k] - w[k - 1]) * settled
     held_y = np.where(phase >= 0.51, y[k], y[k - 1])
+    # B1 bank: samples w in P1, shorted in P2
+    charged = np.where(phase < 0.5, 1.0, 0.0)
+    if tau_bank is not None:
+        charged = np.where(phase < 0.5, 1 - np.exp(-np.maximum(phase, 0) * PERIOD / tau_bank), 0.0)
+    bank = w[k - 1] * charged
     return {"time": time, "wp": 0.6 + 0.3 * held_w, "wn": 0.6 - 0.3 * held_w,
+            "xdut.lb1p": 0.6 + 0.3 * bank, "xdut.lb1n": 0.6 - 0.3 * bank,
             "v1p": 0.6 + 0.3 * v1[k], "v1n": 0.6 - 0.3 * v1[k],
             "xp": 0.6 + 0.3 * x[k], "xn": 0.6 - 0.3 * x[k], "y": np.where(held_y > 0, VDD, 0.0)}
 
 
-INT2_NAMES = ["wp", "wn", "v1p", "v1n", "xp", "xn", "y"]
+INT2_NAMES = ["wp", "wn", "v1p", "v1n", "xp", "xn", "y", "xdut.lb1p", "xdut.lb1n"]
 
 
 @pytest.mark.parametrize("values", [COEFFICIENTS, {"a1": 0.3, "c0": 0.05, "b1": 0.9, "b2": 1.1, "b3": 0.1, "b4": 0.15}])
@@ -115,15 +149,25 @@ def test_int2_known_answer(tmp_path, values):
     found = step_fit.int2_figures(step_fit.read_record(path), T0, PERIOD, 4, 80, VDD)
     for name, value in values.items():
         assert found[name] == pytest.approx(value, rel=1e-3, abs=1e-4), name
-    assert found["settle_residual_pct"] < 0.01
+    assert found["settle_p2_pct"] < 0.01
+    assert found["settle_p1_pct"] < 0.01
 
 
-def test_int2_settling_residual(tmp_path):
+def test_int2_settling_residuals(tmp_path):
     path = tmp_path / "int2.dat"
-    write_record(path, int2_signals(COEFFICIENTS, tau=PERIOD / 2 / 4.6), INT2_NAMES)
+    write_record(path, int2_signals(COEFFICIENTS, tau=PERIOD / 2 / 4.6, tau_bank=PERIOD / 2 / 4), INT2_NAMES)
     found = step_fit.int2_figures(step_fit.read_record(path), T0, PERIOD, 4, 80, VDD)
-    # one time constant of P2 over 4.6 leaves about 1 % at its end
-    assert 0.4 < found["settle_residual_pct"] < 2.0
+    # P2 ends 175 ns after it starts: exp(-4.55) leaves 1.06 %, and the
+    # bank's exp(-3.96) in P1 leaves 1.9 %
+    assert found["settle_p2_pct"] == pytest.approx(1.06, rel=0.1)
+    assert found["settle_p1_pct"] == pytest.approx(1.9, rel=0.1)
+
+
+def test_int2_missing_bank_plates_fail(tmp_path):
+    path = tmp_path / "int2.dat"
+    write_record(path, int2_signals(COEFFICIENTS), INT2_NAMES[:-2])
+    with pytest.raises(step_fit.RecordError):
+        step_fit.int2_figures(step_fit.read_record(path), T0, PERIOD, 4, 80, VDD)
 
 
 # ------------------------------------------------------------------------
@@ -147,7 +191,7 @@ def test_garbled_record_fails(tmp_path):
 
 def test_short_record_fails(tmp_path):
     path = tmp_path / "int1.dat"
-    write_record(path, int1_signals(0.1, 0.1, clocks=20), ["v1p", "v1n", "xp", "xn", "y"])
+    write_record(path, int1_signals(0.1, 0.1, clocks=20), INT1_NAMES)
     with pytest.raises(step_fit.RecordError):
         step_fit.int1_figures(step_fit.read_record(path), T0, PERIOD, 3, 42, VDD)
 
@@ -176,6 +220,16 @@ def test_bench_decks_give_the_timing_their_fits_use():
         t0, period = step_fit.deck_timing(root / "benches" / f"{name}.sp")
         assert period == pytest.approx(354.31e-9)
         assert t0 > 1e-6
+        first, last = step_fit.deck_fit_range(root / "benches" / f"{name}.sp")
+        assert first >= 10 and last - first >= 40
+
+
+def test_deck_fit_range(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.param per=354.31n\n.param t0=6u\n.param fit_first=10\n.param fit_last=70\n")
+    assert step_fit.deck_fit_range(deck) == (10, 70)
+    deck.write_text("title\n.param per=354.31n\n.param t0=6u\n")
+    assert step_fit.deck_fit_range(deck) == (None, None)
 
 
 def test_deck_timing_keeps_no_stale_value(tmp_path):

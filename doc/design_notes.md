@@ -84,3 +84,34 @@ A sign-off run holds 18 whole-modulator transients (mod_dc at four corners and s
 ## 14. make check misread the verdict
 
 The first whole CI run that ended (2026-12-23, 22.5 minutes on eight cores) reached SIGNOFF OPEN, yet make check failed: it matched the last line of the log against `SIGNOFF PASS` or `SIGNOFF OPEN` alone, and signoff writes the verdict followed by its summary on the same line. Fix: the match takes the verdict word followed by a space or the end of the line.
+
+## 15. The run-time redesign
+
+The whole modulator was redesigned for run time (section 12 showed that speed is bound by transistors and clock-edge events, not by the tolerance). The cost of a transient is transistors times timepoints times Newton iterations, and nearly every timepoint falls in the few nanoseconds after a clock edge. The changes below took the top level from 677 to 317 transistors (make transistors) and from 12 to 8 distinct edge events a clock.
+
+| change | transistors saved |
+|---|---|
+| transmission gates in place of the 19 bootstrapped switches | about 190 |
+| one shared bottom-plate node a side in each integrator, switched to VREFN on P1E and to the virtual ground on P2E | about 50 |
+| DAC gating made once in int2 and read by int1, custom NAND and NOR gates on P2 and P2N | 20 |
+| clock generator with RC delay ladders, custom gates and a two-latch divider | 74 |
+| complements of the phases made once in the clock generator, comparator strobed by P2 and P2N | 12 |
+| lean test-mux decoding | 10 |
+
+A B2 bank that holds its sample shares the bottom-plate node with the banks that transfer. Its top plates float while it holds, so its charge cannot move when the shared node is switched, and only the small parasitic charge of its top plates moves, returning every clock.
+
+## 16. Virtual grounds at VSS were kicked below it
+
+With the bottom plates sampled at VSS the charge balance put the virtual-ground common mode at VSS, so every differential transfer kick took one side below VSS (design review, finding 15). The bottom plates are now sampled at VREFN (0.3 V), which moves the common mode of both virtual grounds to 0.3 V. Reset holds the virtual grounds at VREFN. Both amplifiers were resized for an input common mode of 0.3 V. The lowest virtual ground is now +0.012 V in int1 (ss_105C_1v08) and +0.062 V in int2 (ss_m40C_1v08) (int1_step and int2_step, schematic). int1's margin is smaller than the 0.07 V estimated, because its kick is taken on 2.9 pF of effective virtual-ground capacitance at the largest input steps of the seven-level stimulus.
+
+## 17. The RC delays spread as much as the logic
+
+The new clock generator's delays were planned as rsil and cap_cmim ladders, on the idea that a linear RC hardly moves over the corners. rsil rises by about 3100 ppm/K in the kit's model and moves between its bcs and wcs corners, so the ladder delay spreads by about 2.5 times from ff_m40C_1v32 to ss_105C_1v08, as much as the logic does. The 3 to 10 ns window still closes, at 3.80 ns (ff_m40C_1v32) and 8.58 ns (ss_105C_1v08) (clockgen, schematic). The first ladders were too slow because the rsil's own capacitance, about 6.8 fF a kilohm at 0.5 um width, had been left out; they were recalibrated to 10 kohm and 27 kohm with 30 fF.
+
+## 18. Step benches simulated twice
+
+A deck holding a `.tran` line and a `.control` block that calls `run` simulates the transient twice under `ngspice -b`, and the second run's parameter measures read as failed. The int1 step bench took 377 CPU s in place of 179 s and its minimum voltages came out empty. Fix: the control blocks of int1_step and int2_step end with `quit`.
+
+## 19. AC benches lost their operating point at -40 C
+
+With transmission-gate loads some nodes of the AC benches are reached only through capacitors or off switches. At -40 C the operating point failed and fell back silently to a transient one, which left ota1's held tail at VDD and a common-mode error of -66 mV. Node sets and 1 Gohm paths to VREFN did not cure it. Fix: `.option rshunt=1e12` in both AC benches, and each bench now stops with an error when its held inputs lie far from VREFN.
