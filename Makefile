@@ -12,9 +12,9 @@ SIGNOFF ?= signoff
 typ:
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner $(TYPICAL) --samples 0 --out build/signoff/typ
 
-# self-test through the ones counter in d_cosim
+# self-test through the ones counter in d_cosim, without the CI time cut
 selftest: counter-cosim
-	$(SIGNOFF) sim $(CONFIG) selftest_hi selftest_lo --corner $(TYPICAL) --out build/signoff/selftest
+	$(SIGNOFF) sim benches/selftest.toml selftest_hi selftest_lo --corner $(TYPICAL) --out build/signoff/selftest
 
 # unit tests of the scripts
 test:
