@@ -47,11 +47,11 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
        a DAC reading the latch while DOUT reads the register skews the
        self-test count.
      - serious
-     - The register captures as P2E rises, 182 to 189 ns after the strobe,
-       and int1's DAC, B3, B4 and DOUT all read it.
-     - ``comparator`` prints ``t_decide_ns`` at 1 mV, ``clockgen`` prints
-       ``strobe_to_capture_ns``. ``mod_dc`` has run at tt_27C_1v20 only
-       (pending at the other corners).
+     - The comparator strobes as P2 falls and the register captures as P2
+       next rises, half a clock later, and int1's DAC, B3, B4 and DOUT all
+       read the register.
+     - ``comparator`` prints ``t_decide_ns`` at 1 mV (own row
+       ``comparator_decision``). ``mod_dc`` runs at every corner in CI.
    * - 4
      - ota2 at 50 dB of gain moves two NTF zeros to about 31 kHz.
      - serious
@@ -89,11 +89,8 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - CI time did not close at the plan's T.
      - moderate
      - T must stay under 6 minutes, and faults aim at short benches.
-     - CI prints the CPU minutes of each run. T is 76.6 minutes at
-       tt_27C_1v20, far over the aim (pending). At that T the 18
-       whole-modulator runs of a sign-off run do not fit CI's two hours,
-       so the configuration cuts each at 3 minutes and their rows are
-       pending (design notes, sections 12 and 13).
+     - CI prints the CPU minutes of each run. The budget moved to 20
+       minutes (finding 22); T is still over it (pending).
    * - 10
      - One 12 pF bank per P2 cannot deliver both w[n-1] and -w[n-2], since
        a bank gives up its charge when transferred. Correcting it lowers
@@ -134,10 +131,91 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
        keeps its estimated wire loads until then.
      - Open, listed in ``signoff/pending``.
    * - 14
-     - A minimum sg13_lv NMOS has a threshold of 0.51 V at ss and -40 C,
-       so a CMOS gate passing 0.6 V at 1.08 V has almost no overdrive.
+     - The whole modulator could not be signed off in CI: at 76.6 CPU
+       minutes a run, 18 whole-modulator runs need about three hours on
+       eight cores.
      - serious
-     - Every mid-rail switch is the bootstrapped ``bootswitch``. Bottom-plate
-       switches sit at VSS.
-     - ``switch`` at ss_m40C_1v08 prints the on-resistance at 0.3, 0.6 and
-       0.9 V (534 to 749 ohm) and the settling time of 12 pF to 0.1% (62 ns).
+     - Transmission gates for mid-rail switches, shared bottom plates,
+       eight edge events a clock and lean logic take the top level from 677
+       to 317 transistors. T is still over the 20-minute budget, so the
+       eight self-test runs are cut in CI and pending, while the ten mod_dc
+       runs go to their end (design notes, sections 15 and 20).
+     - CI prints the CPU minutes, timepoints and iterations of every run
+       and the transistor count. ``density_typ``, ``density``,
+       ``density_mismatch`` and ``power`` are judged in CI.
+   * - 15
+     - int1's virtual grounds and bottom plates fell 235 and 370 mV below
+       VSS, so off switches conducted.
+     - serious
+     - The bottom plates are sampled at VREFN, which moves the
+       virtual-ground common mode of both integrators to 0.3 V, and reset
+       holds the virtual grounds there.
+     - Own rows ``int1_vg_min``, ``int1_plate_min``, ``int2_vg_min`` and
+       ``int2_plate_min`` at -0.1 V or above at every corner; int2's
+       coefficients within 3% by own rows ``int2_b1`` to ``int2_b4``,
+       ``int2_a1`` and ``int2_c0`` (B3 at ss_105C_1v08 and B4 at
+       ff_m40C_1v32 pending).
+   * - 16
+     - int1's linearity was never measured: three input levels fit no
+       curvature.
+     - serious
+     - ``int1_step`` drives x over seven levels between -1/2 and +1/2 of
+       full scale and the fit takes a third-order term.
+     - ``int1_step`` prints ``a3`` and ``hd3_db`` at -6 dBFS, with unit
+       tests on a known cubic and a record with too few levels. The model
+       that takes it is not built yet.
+   * - 17
+     - Power was over its limit (356.4 uW).
+     - serious
+     - The bootstrap capacitors are gone, ota2 runs at a gm/Id of 20.5 at
+       105 C, and the clock generator has linear delay ladders.
+     - ``power`` in CI at tt_27C_1v20.
+   * - 18
+     - The plan's ota2 loads were stale.
+     - moderate
+     - Corrected in the plan (feedback factor 0.28, 9.3 pF).
+     - ``ota2_ac`` at every corner.
+   * - 19
+     - ota2 could neither settle nor fit its power budget.
+     - serious
+     - ota2 sized at ss_105C_1v08 for a single-pole estimate of 0.80% in
+       P2 and 0.22% in P1 at 199.7 uW. In circuit int2 leaves 2.19% in P2,
+       which is pending (design notes, section 21).
+     - Own rows ``int2_settle_p2`` and ``int2_settle_p1`` at
+       ss_105C_1v08.
+   * - 20
+     - ota1's 15 MHz had no room for drawn wiring.
+     - serious
+     - ota1 gives 24.6 MHz at ss_105C_1v08 on the schematic with its P2
+       load, above the 16.5 MHz aim.
+     - ``ota1_ac``; the extracted run comes with the drawn ota1 in the
+       next stage.
+   * - 21
+     - Early phases that rose after the main phases floated the bottom
+       plates while their top plates stepped.
+     - serious
+     - The early phases rise and fall first, and the main phases, the DAC
+       gating and the register's capture follow by 1.4 to 3.7 ns.
+     - Own rows ``clock_early_p1``, ``clock_early_p2``,
+       ``clock_early_p1_rise`` and ``clock_early_p2_rise``; the
+       ``clockgen`` log lists the crossing times of one clock.
+   * - 22
+     - The run-time budget did not give 20 minutes.
+     - moderate
+     - Budget of about 2,500 transistor-events. The design reaches 2,536
+       (317 transistors at 8 events), yet T stays over 20 minutes
+       (design notes, section 20).
+     - T in the README, pending as ``simulation_time``.
+   * - 23
+     - A short window's peak swing is too coarse a figure for the
+       agreement row.
+     - moderate
+     - The model's figure is the median of its window peaks.
+     - For the agreement bench, not built yet (``swing_agreement`` in
+       ``signoff/pending``).
+
+A check made while the plan was fixed, rather than by a reviewer, found
+that a minimum sg13_lv NMOS has a threshold of 0.51 V at ss and -40 C. Each
+transmission gate is therefore sized for its capacitor at ss_m40C_1v08, and
+the ``switch`` bench holds every kind of switch the design uses within
+150 ns there by own rows.

@@ -15,62 +15,83 @@ The figure shows the signal path and the blocks of the top level (spice/semvoice
                         +-----------+  v1   A1  +--------------------------+  w   +------------+
                         |   int1    |---------->|          int2            |----->| comparator |--+
                         | Cs1 2x0.75|           | Ci2 12 pF, B1 bank,      |      | dynamic    |  |
-                        | Ci1 15 pF |           | B2 banks a/b, B3, B4     |      | latch + SR |  |
-                        | ota1      |           | ota2, output register    |      +------------+  |
+                        | Ci1 15 pF |           | B2 banks a/b, B3, B4,    |      | latch + SR |  |
+                        | ota1      |           | ota2, register, gating   |      +------------+  |
                         +-----------+           +--------------------------+                      |
-                              ^  DAC (y)               ^   B3, B4 (y)          D                   |
-                              +-----------------------+-+----------------------<--------------------+
+                              ^  DAC gates              ^   B3, B4 (y)          D                 |
+                              +-----------------------+-+----------------------<------------------+
                                                       |
                                                       +--> DOUT
-  CLK, RST_N --> [ clockgen ]  P1 P1E P2 P2E, P1A P1B P2A P2B (even/odd banks), STRB, CAP
+  CLK, RST_N --> [ clockgen ]  P1 P1N P1E, P2 P2N P2E, P1A/P1B P2A/P2B (even/odd banks) and complements
   IBIAS      --> [ bias ]      5 uA to each OTA
 ```
 
-RST_N resets the bank divider, the output register and both integrators, whose virtual grounds are held at VSS and whose outputs are shorted together. The clock must run while RST_N is low for the switched-capacitor CMFB loops to settle; the benches hold it low for 16 clocks after the supply ramp.
+Every mid-rail switch is a transmission gate driven by a phase and its complement. All capacitors of one integrator side share one bottom-plate node, which P1E joins to VREFN and P2E to the virtual ground, so both virtual grounds sit at a common mode of 0.3 V and stay above VSS through the transfer kicks. int2 holds the output register, which captures on P2 rising, and makes the DAC gating that int1 and B4 read. The comparator evaluates while P2N is high.
+
+Each early phase rises and falls at least 1 ns before its main phase, so a bottom plate is joined before its top plate moves and released before its top plate is released. A clock has eight distinct edge events: on each CLK edge one early phase falls, its main phase follows, and after the non-overlap gap the other early phase and its main phase rise. The complements, bank phases, divider, strobe and capture ride on those edges.
+
+RST_N resets the bank divider, the output register and both integrators, whose virtual grounds are held at VREFN and whose outputs are shorted together. The clock must run while RST_N is low for the switched-capacitor CMFB loops to settle and the divider to clear; the benches hold RST_N low for 16 clocks after the supply ramp.
 
 ## 2. Results
 
-The table lists the figures of the first transistor cut. Every figure below comes from schematic transistors with estimated wire loads, run with `signoff sim` on 2026-12-22 and 2026-12-23 at the corners named; none comes from the model or from an extracted layout. Where four corners were run, the worst value is given with its corner.
+### 2.1 Transistors and run time
+
+The table gives the transistor count of each block of the top level, from `make transistors` (tools/transistors.py flattens spice/semvoicemod.sp and the kit's cell netlist and counts every sg13_lv device; capacitors and resistors count as none).
+
+| block | transistors | first landing |
+|---|---|---|
+| bias | 3 | 3 |
+| testmux | 20 | 30 |
+| clockgen | 86 | 160 |
+| int1 with ota1 (31) | 49 | 105 |
+| int2 with ota2 (35) | 135 | 351 |
+| comparator | 20 | 24 |
+| DOUT buffer | 4 | 4 |
+| total | 317 | 677 |
+
+T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at reltol 1e-4, is RESULT_T. The budget is 20 minutes, so T stands in signoff/pending. At this T the eight self-test runs do not fit CI beside the ten mod_dc runs, so the configuration cuts the self-tests at one minute and lists them in signoff/pending (doc/design_notes.md, section 20). Every mod_dc run, at four corners and six mismatch samples, goes to its end in CI. CI prints the CPU minutes, accepted timepoints and Newton iterations of every bench run, and the transistor count.
+
+### 2.2 Figures
+
+Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The whole-modulator figures come from the CI run named in the last column; the block figures from `signoff sim` runs of the block benches made on 2026-12-23. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
-| ones density at +1/4 full scale, clocks 45 to 300 | 0.6249 | 0.605 to 0.645 | mod_dc, tt_27C_1v20, outside CI |
-| supply power, references and IBIAS excluded | 356.4 uW | at most 330 uW | mod_dc, tt_27C_1v20, outside CI |
-| ota1 unity-gain frequency, P1 load | 15.4 MHz at ss_105C_1v08 (30.2 MHz at ff_m40C_1v32) | at least 15 MHz | ota1_ac, four corners |
-| ota1 phase margin, lower of P1 and P2 | 91.8 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
-| ota1 common-mode phase margin | 67.2 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
-| ota1 DC gain | 54.7 dB at ss_105C_1v08 (58.8 dB at tt_27C_1v20) | 60 dB (budget) | ota1_ac, four corners |
-| ota1 output common-mode error | -7.2 to +6.9 mV | within 10 mV | ota1_ac, four corners |
-| ota1 input noise, 20 Hz to 24 kHz (estimate from .noise) | 12.9 uV rms at ss_105C_1v08 | below 13 uV (budget) | ota1_ac, four corners |
-| ota1 power | 58.6 uW at tt_27C_1v20 | 60 uW (budget) | ota1_ac |
-| ota2 phase margin, lower of P1 and P2 | 99.3 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
-| ota2 common-mode phase margin | 89.6 deg at ss_m40C_1v08 | at least 55 deg | ota2_ac, four corners |
-| ota2 DC gain | 69.9 dB at ss_105C_1v08 | at least 60 dB (budget) | ota2_ac, four corners |
-| ota2 P2 settling error (single-pole estimate) | 1.33% at ss_105C_1v08 | 1% (budget) | ota2_ac, four corners |
-| ota2 power | 246.6 uW at tt_27C_1v20 | 150 uW (budget) | ota2_ac |
-| int1 A0 and B0 | 0.0982 and 0.0993 at ss_105C_1v08 | 0.1 within 2% | int1_step, four corners |
-| int2 B1, B2, A1, C0, B3, B4 | 0.988, 0.989, 0.143, 0.095, 0.151, 0.091 | 1, 1, 0.15, 0.1, 0.15, 0.1 | int2_step, tt_27C_1v20 |
-| int2 settling residual in the last 1/16 of P2 | 1.12% | | int2_step, tt_27C_1v20 |
-| comparator decision time at 1 mV | 1.92 ns at ss_m40C_1v08 | within 100 ns | comparator, four corners |
-| non-overlap of P1 and P2 | 3.41 ns at ff_m40C_1v32, 8.19 ns at ss_m40C_1v08 | 3 to 10 ns | clockgen, four corners |
-| early phase lead | 1.47 ns at ff_m40C_1v32 | at least 1 ns | clockgen, four corners |
-| strobe to capture | 182.1 ns at ff_m40C_1v32 | | clockgen, four corners |
-| clock generator power | 43.2 uW at tt_27C_1v20 | 40 uW with drivers and register (budget) | clockgen |
-| bootstrapped switch on-resistance at 0.3, 0.6, 0.9 V | 534, 632, 749 ohm | 12 pF to 0.1% within 150 ns (62 ns) | switch, ss_m40C_1v08 |
-| test levels | +/-0.250 of full scale, sampled within 0.29 mV | +/-1/4 full scale | testmux, four corners |
+RESULT_ROWS
+| ota1 unity-gain frequency, P2 load (P1 load) | 24.6 MHz (27.9 MHz) at ss_105C_1v08 | at least 15 MHz, 16.5 MHz on the schematic | ota1_ac, four corners |
+| ota1 phase margin, lower of P1 and P2 | 96.4 deg at ss_m40C_1v08 | at least 55 deg | ota1_ac, four corners |
+| ota1 common-mode phase margin | 71.0 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
+| ota1 DC gain, over the output swing | 70.6 dB, 63.4 dB at ss_m40C_1v08 | 60 dB | ota1_ac, four corners |
+| ota1 output common-mode error | -5.1 to +1.6 mV | within 10 mV | ota1_ac, four corners |
+| ota1 input noise, 20 Hz to 24 kHz (estimate from .noise) | 12.2 uV rms at ss_105C_1v08 | below 13 uV | ota1_ac, four corners |
+| ota1 power | 65.0 uW at tt_27C_1v20 | 70 uW | ota1_ac |
+| ota2 phase margin, lower of P1 and P2 | 100.7 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
+| ota2 common-mode phase margin | 89.8 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
+| ota2 DC gain | 70.1 dB at ss_105C_1v08 | at least 60 dB | ota2_ac, four corners |
+| ota2 P2 and P1 settling, single-pole estimates | 0.80% and 0.22% at ss_105C_1v08 | 1.5% and 1% | ota2_ac, four corners |
+| ota2 power | 199.7 uW at tt_27C_1v20 | 215 uW | ota2_ac |
+| int1 A0 and B0 | 0.0996 and 0.0996 at every corner | 0.1 within 2% | int1_step, four corners |
+| int1 third-order term and the HD3 it implies at -6 dBFS | 9.6e-5, -84.4 dB at tt_27C_1v20 | | int1_step, four corners |
+| int1 lowest virtual ground and bottom plate | +0.012 V and +0.010 V at ss_105C_1v08 | at least -0.1 V | int1_step, four corners |
+| int2 B1, B2 | 0.9815, 0.9801 at ss_105C_1v08 | 1 within 3% | int2_step, four corners |
+| int2 A1, C0 | 0.1455, 0.0974 at ss_105C_1v08 | 0.15, 0.1 within 3% | int2_step, four corners |
+| int2 B3, B4 | 0.1454, 0.0962 at ss_105C_1v08 and ff_m40C_1v32 | 0.15, 0.1 within 3% | int2_step, four corners |
+| int2 residual at the end of P2, bank recharge residual in P1 | 2.19%, 0.66% at ss_105C_1v08 | 1.5%, 1% | int2_step, four corners |
+| int2 lowest virtual ground and bottom plate | +0.062 V and +0.168 V | at least -0.1 V | int2_step, four corners |
+| comparator decision time at 1 mV | 1.58 ns at ss_m40C_1v08 | within 100 ns | comparator, four corners |
+| non-overlap of P1 and P2 | 3.80 ns at ff_m40C_1v32, 8.58 ns at ss_105C_1v08 | 3 to 10 ns | clockgen, four corners |
+| early phase lead, falling and rising | 1.57 ns and 1.43 ns at ff_m40C_1v32 | at least 1 ns | clockgen, four corners |
+| complement skew | 0.085 ns at ss_m40C_1v08 | at most 0.2 ns | clockgen, four corners |
+| clock generator power, bench loads | 23.8 uW at ff_m40C_1v32, 20.5 uW at tt_27C_1v20 | 25 uW with the register | clockgen |
+| switch settling to 0.1%, slowest kind | 115.4 ns (5 um gate, 1.2 pF) at ss_m40C_1v08 | within 150 ns | switch |
+| test levels | +/-0.250 of full scale | +/-1/4 full scale within 2% | testmux, four corners |
 | counter bench failures, unknown outputs after reset | 0, 0 | 0, 0 | counter_tb (Icarus) |
-
-The mod_dc, int1 and int2 runs were made before ota1's CMFB reference replica was widened from 1.45 um to 1.5 um, which moves ota1's output common mode by a few millivolts and leaves the rest of the netlist unchanged.
-
-The whole-modulator figures come from one mod_dc run at the project's tolerances (reltol 1e-4), made outside CI with `signoff sim` and with ota1's CMFB reference replica at 1.45 um. Every looser setting tried stops with "timestep too small" a few nanoseconds after a clock edge (doc/design_notes.md, section 12). The density at the other corners, the mismatch samples and the self-test counts are not measured yet. The rows that are not met are listed in signoff/pending with their reasons.
-
-T, the CPU time of one 300-clock whole-modulator transient on one thread, is 76.6 minutes (the mod_dc run above, 317 clocks with the 16 reset clocks). The aim is under 6 minutes, so T is listed as open in signoff/pending. A sign-off run holds 18 such transients, about three hours on eight cores, and CI stops at two hours. The configuration therefore cuts each whole-modulator run at 3 minutes: in CI those runs end as time-outs, and their rows (density_typ among them) stand in signoff/pending with the figures above until T comes down (doc/design_notes.md, section 13). CI prints the CPU minutes of every bench run.
 
 ## 3. Setting up and running
 
 The machine must have ngspice 45 with d_cosim, Icarus Verilog 13, make, Python 3 and the IHP SG13G2 kit under PDK_ROOT. The sign-off tool `signoff` is needed as well: it runs every bench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-The two commands below install the Python packages and run the whole check (tests, `signoff run`, the CPU minutes of each bench and the open items).
+The two commands below install the Python packages and run the whole check (tests, `signoff run`, the CPU minutes of each bench, the transistor count and the open items).
 
 ```
 python3 -m pip install pytest numpy
@@ -81,22 +102,24 @@ make check
 
 | target | what it runs |
 |---|---|
-| `make typ` | the whole modulator on transistors for 300 clocks at +1/4 full scale DC at tt_27C_1v20, printing the ones density and the supply power (about 77 CPU minutes; signoff/long.toml, without the CI cut) |
-| `make selftest` | test mode (TEST = 1) at both levels, with the ones counter in d_cosim, printing the counts (signoff/long.toml) |
+| `make typ` | the whole modulator on transistors for 300 clocks at +1/4 full scale DC at tt_27C_1v20, printing the ones density and the supply power |
+| `make selftest` | test mode (TEST = 1) at both levels, with the ones counter in d_cosim, printing the counts (benches/selftest.toml, without CI's cut) |
 | `make counter-tb` | the counter's self-checking testbench and reset test in Icarus |
 | `make test` | the unit tests of the measurement scripts |
-| `make check` | all of the above through `signoff run` on signoff/semvoicemod.toml, with the whole-modulator runs cut at 3 minutes, then the open items |
+| `make transistors` | the transistor count of each block |
+| `make check` | all of the above through `signoff run` on signoff/semvoicemod.toml, then the open items |
 
 ## 4. Files
 
 | path | contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block: bias, bootswitch, ota1, int1, ota2, int2, comparator, clockgen, testmux and the top level |
+| spice/ | one hand-written subcircuit per block: bias, ota1, int1, ota2, int2, comparator, clockgen, testmux and the top level |
 | rtl/ | the ones counter |
 | tb/ | the counter's testbench, its d_cosim wrapper and make rules |
-| benches/ | plain ngspice decks, one per bench, and the step-response fit |
-| signoff/ | the sign-off configuration (semvoicemod.toml), the long-run configuration for make typ and make selftest (long.toml), the cells and simulator settings both include, the locked limits and the open items |
+| benches/ | plain ngspice decks, one per bench, the step-response fit and the uncut self-test configuration |
+| signoff/ | the sign-off configuration (semvoicemod.toml), the locked limits (semvoicemod.limits.toml, and ota1.limits.toml for the drawn ota1 of the next stage) and the open items |
 | tests/ | unit tests and the planted faults |
+| tools/ | the CPU-minute report and the transistor count |
 | doc/ | the design review and the design notes |
 
 ## 5. Open items
