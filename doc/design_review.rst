@@ -137,12 +137,14 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - serious
      - Transmission gates for mid-rail switches, shared bottom plates,
        eight edge events a clock and lean logic take the top level from 677
-       to 317 transistors. T is still over the 20-minute budget, so the
-       eight self-test runs are cut in CI and pending, while the ten mod_dc
-       runs go to their end (design notes, sections 15 and 20).
+       to 317 transistors. T is still 59 CPU minutes, so every
+       whole-modulator run is still cut in CI and its rows are pending
+       with the figures of an uncut run (design notes, sections 15 and
+       20).
      - CI prints the CPU minutes, timepoints and iterations of every run
-       and the transistor count. ``density_typ``, ``density``,
-       ``density_mismatch`` and ``power`` are judged in CI.
+       and the transistor count. An uncut run of the configuration met
+       ``density_typ``, ``density``, ``power`` and four of the six
+       mismatch samples.
    * - 15
      - int1's virtual grounds and bottom plates fell 235 and 370 mV below
        VSS, so off switches conducted.
@@ -169,7 +171,8 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - serious
      - The bootstrap capacitors are gone, ota2 runs at a gm/Id of 20.5 at
        105 C, and the clock generator has linear delay ladders.
-     - ``power`` in CI at tt_27C_1v20.
+     - ``power``: 306.8 uW at tt_27C_1v20 in an uncut run, pending in CI
+       with the other whole-modulator rows.
    * - 18
      - The plan's ota2 loads were stale.
      - moderate

@@ -49,15 +49,18 @@ The table gives the transistor count of each block of the top level, from `make 
 | DOUT buffer | 4 | 4 |
 | total | 317 | 677 |
 
-T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at reltol 1e-4, is RESULT_T. The budget is 20 minutes, so T stands in signoff/pending. At this T the eight self-test runs do not fit CI beside the ten mod_dc runs, so the configuration cuts the self-tests at one minute and lists them in signoff/pending (doc/design_notes.md, section 20). Every mod_dc run, at four corners and six mismatch samples, goes to its end in CI. CI prints the CPU minutes, accepted timepoints and Newton iterations of every bench run, and the transistor count.
+T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at reltol 1e-4, is 59.0 minutes, with 202,258 accepted timepoints (638 a clock) and 988,009 Newton iterations (4.9 a timepoint). It was measured with `.option acct` in a run of the sign-off configuration without its time cut, eight runs in parallel on eight cores (2026-12-23). The first landing took 76.6 minutes with 677 transistors at 12 edge events. The budget is 20 minutes, so T stands in signoff/pending. A sign-off run holds 18 whole-modulator transients, three waves of about an hour on eight cores where CI stops at two hours, so the configuration still cuts each of them at one minute and their rows stand in signoff/pending with the figures below (doc/design_notes.md, section 20). `make typ` and `make selftest` run them uncut. CI prints the CPU minutes, accepted timepoints and Newton iterations of every bench run, and the transistor count.
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The whole-modulator figures come from the CI run named in the last column; the block figures from `signoff sim` runs of the block benches made on 2026-12-23. Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The whole-modulator figures come from one run of the sign-off configuration without its time cut (signoff run, 2026-12-23), the block figures from `signoff sim` runs of the block benches made the same day. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
-RESULT_ROWS
+| ones density at +1/4 full scale, clocks 45 to 300 | 0.6249 at every corner (0.62490 at ss_m40C_1v08 to 0.62497 at ff_m40C_1v32) and in mismatch samples 1 to 4; samples 5 and 6 not run to their end | 0.605 to 0.645 | mod_dc, four corners and four samples, uncut |
+| supply power, references and IBIAS excluded | 306.8 uW at tt_27C_1v20 (297.2 to 312.1 uW over samples 1 to 4) | at most 330 uW | mod_dc, tt_27C_1v20, uncut |
+| lowest virtual ground while running | +0.056 V at ss_m40C_1v08 | at least -0.1 V | mod_dc, four corners, uncut |
+| self-test counts | not measured: a run at tt_27C_1v20 was stopped by its 45-minute limit | 160 and 96 within 6 | selftest_hi, selftest_lo |
 | ota1 unity-gain frequency, P2 load (P1 load) | 24.6 MHz (27.9 MHz) at ss_105C_1v08 | at least 15 MHz, 16.5 MHz on the schematic | ota1_ac, four corners |
 | ota1 phase margin, lower of P1 and P2 | 96.4 deg at ss_m40C_1v08 | at least 55 deg | ota1_ac, four corners |
 | ota1 common-mode phase margin | 71.0 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
@@ -102,8 +105,8 @@ make check
 
 | target | what it runs |
 |---|---|
-| `make typ` | the whole modulator on transistors for 300 clocks at +1/4 full scale DC at tt_27C_1v20, printing the ones density and the supply power |
-| `make selftest` | test mode (TEST = 1) at both levels, with the ones counter in d_cosim, printing the counts (benches/selftest.toml, without CI's cut) |
+| `make typ` | the whole modulator on transistors for 300 clocks at +1/4 full scale DC at tt_27C_1v20, printing the ones density and the supply power (benches/uncut.toml, about an hour) |
+| `make selftest` | test mode (TEST = 1) at both levels, with the ones counter in d_cosim, printing the counts (benches/uncut.toml, without the CI time cut) |
 | `make counter-tb` | the counter's self-checking testbench and reset test in Icarus |
 | `make test` | the unit tests of the measurement scripts |
 | `make transistors` | the transistor count of each block |
@@ -116,7 +119,7 @@ make check
 | spice/ | one hand-written subcircuit per block: bias, ota1, int1, ota2, int2, comparator, clockgen, testmux and the top level |
 | rtl/ | the ones counter |
 | tb/ | the counter's testbench, its d_cosim wrapper and make rules |
-| benches/ | plain ngspice decks, one per bench, the step-response fit and the uncut self-test configuration |
+| benches/ | plain ngspice decks, one per bench, the step-response fit and the configuration that runs the whole-modulator decks without the CI time cut |
 | signoff/ | the sign-off configuration (semvoicemod.toml), the locked limits (semvoicemod.limits.toml, and ota1.limits.toml for the drawn ota1 of the next stage) and the open items |
 | tests/ | unit tests and the planted faults |
 | tools/ | the CPU-minute report and the transistor count |

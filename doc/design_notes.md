@@ -118,9 +118,9 @@ With transmission-gate loads some nodes of the AC benches are reached only throu
 
 ## 20. T is still over its budget
 
-The redesign cut the 36-clock int2 step bench from 654 to 166 CPU s (28,107 to 21,034 accepted timepoints, 146,850 to 102,635 Newton iterations, tt_27C_1v20, int2_step with `.option acct`) and the clock generator bench from 62.3 to 27.2 CPU s. The whole modulator shrank from 677 to 317 transistors at 8 edge events a clock, about 2,540 transistor-events, close to the 2,500 of the run-time budget. The 317-clock runs nevertheless take far longer than the 20 minutes of the budget: mod_dc ran past 40 CPU minutes at every corner before it was stopped, and both self-tests at tt_27C_1v20 ran 44 CPU minutes and were stopped by their 45-minute limit (signoff sim, six runs in parallel on eight cores, 2026-12-23). T from the CI run is given in the README. The scaling of about 7.6e-3 CPU minutes a transistor-event, taken from the first landing, was optimistic for this netlist.
+The redesign cut the 36-clock int2 step bench from 654 to 166 CPU s (28,107 to 21,034 accepted timepoints, 146,850 to 102,635 Newton iterations, tt_27C_1v20, int2_step with `.option acct`) and the clock generator bench from 62.3 to 27.2 CPU s. The whole modulator shrank from 677 to 317 transistors at 8 edge events a clock, about 2,540 transistor-events, close to the 2,500 of the run-time budget. A run of the sign-off configuration without its time cut (2026-12-23, eight runs in parallel on eight cores) nevertheless gave T = 59.0 CPU minutes at tt_27C_1v20, with 202,258 accepted timepoints (638 a clock) and 988,009 Newton iterations (4.9 a timepoint), against the 20 minutes of the budget; the other corners took 55 to 62 minutes. The scaling of about 7.6e-3 CPU minutes a transistor-event, taken from the first landing, was optimistic by about three times for this netlist. The same run met every whole-modulator row it finished: a density of 0.6249 at all four corners and in mismatch samples 1 to 4, and 306.8 uW at tt_27C_1v20.
 
-At that T, the ten mod_dc runs of a sign-off run (four corners and six mismatch samples) take two waves on eight cores, and the eight self-test runs would add a third wave and take CI past its two hours. The self-tests are therefore cut at one minute in the sign-off configuration and stand in signoff/pending, while every mod_dc run goes to its end in CI. make selftest runs them uncut from benches/selftest.toml. Fewer transistors in the amplifiers' CMFB networks and in int2's register and gating, and a look at where the timepoints of a clock now fall, are the next steps.
+At this T the 18 whole-modulator runs of a sign-off run take three waves of about an hour on eight cores, and CI stops at two hours. Each is therefore still cut at one minute in the sign-off configuration, and their rows stand in signoff/pending with the figures above; make typ and make selftest run them uncut from benches/uncut.toml. Where the 638 timepoints of a clock now fall, and fewer transistors in the amplifiers' CMFB networks and in int2's register and gating, are the next steps.
 
 ## 21. int2 settles 2.2% short in P2 at ss_105C_1v08
 
