@@ -74,7 +74,7 @@ Every figure below comes from schematic transistors with estimated wire loads; n
 | ota2 P2 and P1 settling, single-pole estimates | 0.80% and 0.22% at ss_105C_1v08 | 1.5% and 1% | ota2_ac, four corners |
 | ota2 power | 199.7 uW at tt_27C_1v20 | 215 uW | ota2_ac |
 | int1 A0 and B0 | 0.0996 and 0.0996 at every corner | 0.1 within 2% | int1_step, four corners |
-| int1 third-order term and the HD3 it implies at -6 dBFS | 9.6e-5, -84.4 dB at tt_27C_1v20 | | int1_step, four corners |
+| int1 third-order term and the HD3 it implies at -6 dBFS | 1.0e-4, -84.1 dB at tt_27C_1v20 (-92.2 dB at ff_m40C_1v32) | | int1_step, four corners |
 | int1 lowest virtual ground and bottom plate | +0.012 V and +0.010 V at ss_105C_1v08 | at least -0.1 V | int1_step, four corners |
 | int2 B1, B2 | 0.9815, 0.9801 at ss_105C_1v08 | 1 within 3% | int2_step, four corners |
 | int2 A1, C0 | 0.1455, 0.0974 at ss_105C_1v08 | 0.15, 0.1 within 3% | int2_step, four corners |
