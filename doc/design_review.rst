@@ -137,10 +137,10 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - serious
      - Transmission gates for mid-rail switches, shared bottom plates,
        eight edge events a clock and lean logic take the top level from 677
-       to 317 transistors. T is still 59 CPU minutes, so every
-       whole-modulator run is still cut in CI and its rows are pending
-       with the figures of an uncut run (design notes, sections 15 and
-       20).
+       to 317 transistors. T is about 26 CPU minutes on an unloaded
+       machine and 30 to 59 minutes under load, so every whole-modulator
+       run is still cut in CI and its rows are pending with the figures
+       of uncut runs (design notes, sections 15, 20 and 22).
      - CI prints the CPU minutes, timepoints and iterations of every run
        and the transistor count. An uncut run of the configuration met
        ``density_typ``, ``density``, ``power`` and four of the six
@@ -181,11 +181,13 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
    * - 19
      - ota2 could neither settle nor fit its power budget.
      - serious
-     - ota2 sized at ss_105C_1v08 for a single-pole estimate of 0.80% in
-       P2 and 0.22% in P1 at 199.7 uW. In circuit int2 leaves 2.19% in P2,
-       which is pending (design notes, section 21).
+     - ota2 sized at ss_105C_1v08 with 120 uA in its tail and 20 uA in
+       each top source, 201.6 uW at tt_27C_1v20. In circuit int2 leaves
+       1.13% in P2 at ss_105C_1v08, and every int2 coefficient lies within
+       3% at the four corners (design notes, section 21).
      - Own rows ``int2_settle_p2`` and ``int2_settle_p1`` at
-       ss_105C_1v08.
+       ss_105C_1v08, and the int2 coefficient rows at every corner
+       (``int2_step``).
    * - 20
      - ota1's 15 MHz had no room for drawn wiring.
      - serious
@@ -206,9 +208,12 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - The run-time budget did not give 20 minutes.
      - moderate
      - Budget of about 2,500 transistor-events. The design reaches 2,536
-       (317 transistors at 8 events), yet T stays over 20 minutes
-       (design notes, section 20).
-     - T in the README, pending as ``simulation_time``.
+       (317 transistors at 8 events), yet T stays over 20 minutes. A
+       charge tolerance of 3e-13 gives 11.7 minutes but stops where the
+       comparator latch regenerates, so the tolerance stays at its
+       default (design notes, sections 20 and 22).
+     - T in the README, pending as ``simulation_time``; the stop's
+       reproducer is ``tests/cases/comparator_stop.sp``.
    * - 23
      - A short window's peak swing is too coarse a figure for the
        agreement row.

@@ -133,18 +133,19 @@ XCB3P  BP  LB3P  cap_cmim  w=34.6u  l=34.6u
 XCB3N  BN  LB3N  cap_cmim  w=34.6u  l=34.6u
 
 * ------------------------------------------------------------------------
-* B4, 1.2 pF, shorted in P1, DAC level in P2
+* B4, 1.24 pF, shorted in P1, DAC level in P2
 * ------------------------------------------------------------------------
 * The plates sit at VREFP and VREFN after each P2, so the P1 short
-* leaves both exactly at VCM without a VCM switch.
+* leaves both exactly at VCM without a VCM switch. The capacitor is 3%
+* over its 1.2 pF ratio because B4 reads 2 to 4% low at every corner.
 XSB4SN  LB4P  P1   LB4N   VSS  sg13_lv_nmos  w=5u  l=0.13u  ng=1  ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XSB4SP  LB4P  P1N  LB4N   VDD  sg13_lv_pmos  w=5u  l=0.13u  ng=1  ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XD4PP   LB4P  GPP  VREFP  VDD  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
 XD4PN   LB4P  GPN  VREFN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
 XD4NP   LB4N  GNP  VREFP  VDD  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
 XD4NN   LB4N  GNN  VREFN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
-XCB4P  BP  LB4P  cap_cmim  w=28.25u  l=28.25u
-XCB4N  BN  LB4N  cap_cmim  w=28.25u  l=28.25u
+XCB4P  BP  LB4P  cap_cmim  w=28.7u   l=28.7u
+XCB4N  BN  LB4N  cap_cmim  w=28.7u   l=28.7u
 
 * ------------------------------------------------------------------------
 * Integrating capacitors, 12 pF a side

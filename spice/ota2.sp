@@ -28,8 +28,10 @@ XMB6   VBP    VBP    VDD   VDD  sg13_lv_pmos  w=0.5u l=1u    ng=1  ad=0.17p  as=
 * ------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------
-* tail, 100 uA
-XM0    TAIL   IBIAS  VDD   VDD  sg13_lv_pmos  w=80u  l=1u    ng=16 ad=13.6p  as=14.5p  pd=86u    ps=92u
+* tail, 120 uA
+* The pair's gm sets int2's settling in P2, so the tail takes 20 uA from
+* the top sources. The sinks keep 80 uA and the supply current is unchanged.
+XM0    TAIL   IBIAS  VDD   VDD  sg13_lv_pmos  w=96u  l=1u    ng=16 ad=16.32p as=17.4p  pd=103.2u ps=110.4u
 
 * input pair, near weak inversion for a high gm/Id at 105 C
 * The wells sit on the tail, which lowers the threshold and leaves the
@@ -61,9 +63,9 @@ XM14   GN     IBIAS  VDD   VDD  sg13_lv_pmos  w=1.2u l=1u    ng=1  ad=0.41p  as=
 XM7    OUTP   VBP    SP    VDD  sg13_lv_pmos  w=58u  l=1u    ng=8  ad=9.86p  as=11.1p  pd=65.8u  ps=74u     ; low VDSAT, 0.48 V shared with the source at 1.08 V
 XM8    OUTN   VBP    SN    VDD  sg13_lv_pmos  w=58u  l=1u    ng=8  ad=9.86p  as=11.1p  pd=65.8u  ps=74u
 
-* top sources, 30 uA
-XM9    SP     IBIAS  VDD   VDD  sg13_lv_pmos  w=24u  l=1u    ng=4  ad=4.08p  as=5.1p   pd=28.1u  ps=35.1u
-XM10   SN     IBIAS  VDD   VDD  sg13_lv_pmos  w=24u  l=1u    ng=4  ad=4.08p  as=5.1p   pd=28.1u  ps=35.1u
+* top sources, 20 uA
+XM9    SP     IBIAS  VDD   VDD  sg13_lv_pmos  w=16u  l=1u    ng=4  ad=2.72p  as=3.4p   pd=18.7u  ps=23.4u
+XM10   SN     IBIAS  VDD   VDD  sg13_lv_pmos  w=16u  l=1u    ng=4  ad=2.72p  as=3.4p   pd=18.7u  ps=23.4u
 
 * ------------------------------------------------------------------------
 * Switched-capacitor CMFB

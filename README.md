@@ -49,16 +49,16 @@ The table gives the transistor count of each block of the top level, from `make 
 | DOUT buffer | 4 | 4 |
 | total | 317 | 677 |
 
-T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at reltol 1e-4, is 59.0 minutes, with 202,258 accepted timepoints (638 a clock) and 988,009 Newton iterations (4.9 a timepoint). It was measured with `.option acct` in a run of the sign-off configuration without its time cut, eight runs in parallel on eight cores (2026-12-23). The first landing took 76.6 minutes with 677 transistors at 12 edge events. The budget is 20 minutes, so T stands in signoff/pending. A sign-off run holds 18 whole-modulator transients, three waves of about an hour on eight cores where CI stops at two hours, so the configuration still cuts each of them at one minute and their rows stand in signoff/pending with the figures below (doc/design_notes.md, section 20). `make typ` and `make selftest` run them uncut. CI prints the CPU minutes, accepted timepoints and Newton iterations of every bench run, and the transistor count.
+T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at reltol 1e-4, is 31.1 minutes with eight runs in parallel on eight cores, with 204,488 accepted timepoints (645 a clock) and 1,004,550 Newton iterations (4.9 a timepoint), measured with `.option acct` (signoff sim on benches/uncut.toml, 2026-12-23). A 27-clock cut of the same deck took 1.59 ms an iteration alone, so T alone is about 26 minutes (an estimate scaled from the cut). The first landing took 76.6 minutes with 677 transistors at 12 edge events. The budget is 20 minutes, so T stands in signoff/pending. A charge tolerance of 3e-13 gives 11.7 minutes but stops with "timestep too small" where the comparator latch regenerates, so the project's tolerances stay (doc/design_notes.md, section 22; tests/cases/comparator_stop.sp reproduces the stop). A sign-off run holds 18 whole-modulator transients, three waves of 30 to 40 minutes on eight cores, which would take a CI run past 100 minutes, so the configuration still cuts each of them at one minute and their rows stand in signoff/pending with the figures below. `make typ` and `make selftest` run them uncut. CI prints the CPU minutes, accepted timepoints and Newton iterations of every bench run, and the transistor count.
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The whole-modulator figures come from one run of the sign-off configuration without its time cut (signoff run, 2026-12-23), the block figures from `signoff sim` runs of the block benches made the same day. Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The whole-modulator figures come from runs of benches/uncut.toml, eight in parallel (signoff sim, 2026-12-23), the block figures from `signoff sim` runs of the block benches made the same day. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
-| ones density at +1/4 full scale, clocks 45 to 300 | 0.6249 at every corner (0.62490 at ss_m40C_1v08 to 0.62497 at ff_m40C_1v32) and in mismatch samples 1 to 4; samples 5 and 6 not run to their end | 0.605 to 0.645 | mod_dc, four corners and four samples, uncut |
-| supply power, references and IBIAS excluded | 306.8 uW at tt_27C_1v20 (297.2 to 312.1 uW over samples 1 to 4) | at most 330 uW | mod_dc, tt_27C_1v20, uncut |
+| ones density at +1/4 full scale, clocks 45 to 300 | 0.6249 at every corner (0.62490 at ss_m40C_1v08 to 0.62497 at ff_m40C_1v32), 0.62494 and 0.62505 in mismatch samples 1 and 2; samples 3 to 6 not rerun | 0.605 to 0.645 | mod_dc, four corners and two samples, uncut |
+| supply power, references and IBIAS excluded | 308.8 uW at tt_27C_1v20 (299.2 and 312.0 uW in samples 1 and 2) | at most 330 uW | mod_dc, tt_27C_1v20, uncut |
 | lowest virtual ground while running | +0.056 V at ss_m40C_1v08 | at least -0.1 V | mod_dc, four corners, uncut |
 | self-test counts | not measured: a run at tt_27C_1v20 was stopped by its 45-minute limit | 160 and 96 within 6 | selftest_hi, selftest_lo |
 | ota1 unity-gain frequency, P2 load (P1 load) | 24.6 MHz (27.9 MHz) at ss_105C_1v08 | at least 15 MHz, 16.5 MHz on the schematic | ota1_ac, four corners |
@@ -121,7 +121,7 @@ make check
 | tb/ | the counter's testbench, its d_cosim wrapper and make rules |
 | benches/ | plain ngspice decks, one per bench, the step-response fit and the configuration that runs the whole-modulator decks without the CI time cut |
 | signoff/ | the sign-off configuration (semvoicemod.toml), the locked limits (semvoicemod.limits.toml, and ota1.limits.toml for the drawn ota1 of the next stage) and the open items |
-| tests/ | unit tests and the planted faults |
+| tests/ | unit tests, the planted faults and, in cases/, the reproducer of the tolerance stop |
 | tools/ | the CPU-minute report and the transistor count |
 | doc/ | the design review and the design notes |
 

@@ -122,14 +122,49 @@ The redesign cut the 36-clock int2 step bench from 654 to 166 CPU s (28,107 to 2
 
 At this T the 18 whole-modulator runs of a sign-off run take three waves of about an hour on eight cores, and CI stops at two hours. Each is therefore still cut at one minute in the sign-off configuration, and their rows stand in signoff/pending with the figures above; make typ and make selftest run them uncut from benches/uncut.toml. Where the 638 timepoints of a clock now fall, and fewer transistors in the amplifiers' CMFB networks and in int2's register and gating, are the next steps.
 
-## 21. int2 settles 2.2% short in P2 at ss_105C_1v08
+## 21. int2 settled 2.2% short in P2 at ss_105C_1v08
 
-int2_step at ss_105C_1v08 leaves 2.19% of each P2 step at its end, against the 1.5% budget, and every coefficient about 2% low, which puts B3 at 0.1454 (3.1% low). ota2_ac's single-pole estimate at that corner is 0.80%, so the circuit settles slower than the open-loop figures predict. Two attempts did not move it:
+int2_step at ss_105C_1v08 left 2.19% of each P2 step at its end, against the 1.5% budget, and every coefficient about 2% low, which put B3 at 0.1454 (3.1% low). B4 read 0.0962 at ff_m40C_1v32 (3.8% low). ota2_ac's single-pole estimate at that corner was 0.80%, so the circuit settled slower than the open-loop figures predicted.
 
-| attempt | settle_p2_pct | B3 |
+The last 66 ns of each P2 step in int2_step at ss_105C_1v08 decay as one exponential of 38 ns, with no slow second component, and ota2's fold nodes settle within 1 mV by 70 ns into the step. The loop is simply slower in place than on the AC bench: about 16.0 MHz of unity-gain frequency against ota2_ac's 17.7 MHz. Most of the gap is the AC bench's ideal capacitors, which stay at their nominal values while int2's MIM capacitors are 10% larger at the slow corner; with every bench capacitor scaled by 1.1 the P2 estimate becomes 1.22%. The bench is left as it is and listed in signoff/pending, so int2_step's in-circuit residual is the binding figure.
+
+| attempt (int2_step, ss_105C_1v08, schematic) | settle_p2_pct | B3 |
 |---|---|---|
 | as built | 2.19 | 0.1454 |
 | transfer switches doubled (banks 100 um, A1 and C0 20 um) | 2.15 | |
 | ota2 folded branches 10% stronger (216.5 uW at tt_27C_1v20) | 2.22 | 0.1463 |
+| cascode boosters at 3 uA and 4.5 uA | 2.27, 2.31 | 0.1470 |
+| tail 110 uA, top sources 25 uA | 1.53 | 0.1477 |
+| tail 120 uA, top sources 20 uA | 1.12 | 0.1487 |
+| tail 120 uA, top sources 20 uA, B4 3.2% larger (built) | 1.13 | 0.1481 |
 
-Neither the switches nor the output slew set the residual, so a slow pole or doublet inside ota2 (the cascode boosters or the CMFB) is the likely cause and the next attempt. Both rows stand in signoff/pending.
+Fix: ota2's tail takes 120 uA and its top sources 20 uA each, so the input pair's gm rises by about 20% while the sinks keep 80 uA and the supply current stays the same (ota2 201.6 uW at tt_27C_1v20, against 199.7 uW). B4 is 1.24 pF a side, 3.2% over its ratio, because it read 2 to 4% low at every corner; B4 now spans 0.1010 to 0.1021 and B3 0.1481 to 0.1523 over the four corners, and the P2 residual is 1.13% at ss_105C_1v08 (int2_step, schematic, four corners). A low B4 had also pulled A1 and C0 down through the fit, since the fit's regressors are correlated; A1 moved between 0.1432 and 0.1475 over the attempts above.
+
+The cascode boosters still collapse for a moment at the start of each transfer: the fold node jumps about 150 mV, the booster pulls one cascode gate down to about 0.02 V, and its 1.5 uA load takes about 27 ns to bring it back. Tripling the booster current removed the collapse but left the 38 ns tail unchanged, so the boosters were kept.
+
+
+## 22. A looser charge tolerance stops where a latch regenerates
+
+T depends strongly on the load on the machine. The 317-clock mod_dc at tt_27C_1v20 takes 988,009 Newton iterations (202,258 accepted and 79,990 rejected timepoints) in every run. Those iterations took 59.0 CPU minutes in the first uncut run of the sign-off configuration (section 20, eight runs and more on eight cores) and 30.3 CPU minutes in a run beside four to five other simulations (signoff sim, benches/uncut.toml, 2026-12-23). A 27-clock cut of the same deck (16 reset clocks) took 112 CPU s alone, 1.59 ms an iteration, and 124 to 157 s as eight copies in parallel, so T alone is about 26 minutes, an estimate scaled from the cut. Device evaluation is 90% of it.
+
+Where the timepoints fall was read from a dump of every node over two running clocks. About 460 of the 638 accepted timepoints a clock fall in eight clusters of 35 to 80 points, one for each edge event of the clock generator: the early phase, its delay ladder, the main phase, the strobe and the register capture each add a cluster of transitions, and the rest follow the 4 ns step limit and the amplifiers' settling. Fewer transistors can still cut T, but each cluster holds the edges that the non-overlap and early-phase rows demand, so no circuit change in reach takes T from about 26 to 20 minutes at the project's tolerances.
+
+The tolerances were therefore measured on the 27-clock cut at tt_27C_1v20 (Newton iterations, default 70,777):
+
+| setting | iterations | end-of-P2 error in v1, w against reltol 2e-5 |
+|---|---|---|
+| reltol 1e-4 (project) | 70,777 | 0.002 mV, 0.025 mV |
+| reltol 2e-4, 5e-4, 1e-3 | 59,158, 46,159, 37,148 | |
+| trtol 14 | 60,084 | |
+| trapezoidal integration | 56,200 | |
+| 20 ns step limit in place of 4 ns | 68,244 | |
+| itl4 5 or 20, bypass, xmu | 70,777 (no change) | |
+| chgtol 1e-13 | 45,752 | 0.007 mV, 0.028 mV |
+| chgtol 3e-13 | 36,408 | 0.022 mV, 0.104 mV |
+| chgtol 1e-12 | 28,638 | a comparator decision flipped in P1, bits differ |
+
+The charge tolerance is the lever: the logic, the switches and the phase lines carry charges below the default chgtol of 1e-14, and their steps follow it. At chgtol 3e-13 the whole 317-clock run took 11.7 CPU minutes at tt_27C_1v20 with a density of 0.62493 and 306.7 uW, within 0.0001 of the default run, and ran to its end at ss_m40C_1v08 (0.62491). It stopped with "timestep too small" at ff_m40C_1v32 (3.683 us, a reset clock) and at ss_105C_1v08 (95.81 us); chgtol 1e-13 stopped at tt_27C_1v20 (46.74 us) and ran at ff_m40C_1v32 (0.62497). A stop once in three runs cannot pass a sign-off of 18 runs, so the tolerance stays at its default.
+
+Node dumps up to the stops show two places. At the ff_m40C_1v32 stop the comparator latch is regenerating from a balanced start (the reset clocks strobe it at zero input), and the ss_105C_1v08 stop falls 4.1 ns into a clock, at the strobe. In the reproducer below the step doubles at each point through the regeneration (26, 47, 93, 187 ps at ss_105C_1v08), because the truncation error of a small difference stays under the loose tolerance, until it is about 1.5 times the latch's time constant (108 ps), where the second-order Gear step of a growing mode is singular. Newton fails there and never recovers: the retries shrink the step to 5e-21 s, and 100 iterations a point in place of 10 end the run at the same instant. The tt_27C_1v20 stop lies in the clock generator, where high2 rises on the slow ramp of its delay ladder with a 277 ps step; its mechanism was not found. tests/cases/comparator_stop.sp reproduces the first kind with the comparator and the register alone (54 transistors) strobed at zero input: at chgtol 3e-13 it stops at 17.50 us at ss_105C_1v08, and at the default it runs its 300 strobes to the end at all four corners (`signoff sim benches/uncut.toml comparator_stop --corner ss_105C_1v08`).
+
+Three comparator changes were run on that reproducer, at chgtol 3e-13 and 1e-12, zero and +/-0.5 mV inputs and three corners (12 runs each). The comparator as built stopped in 2 of 12 runs. 73 fF and 150 fF MIM capacitors on the latch outputs stopped in 5 and 4 of 12, and 600 fF with inverters and a NAND latch in place of the NOR latch in 5 of 12. Larger latch nodes lengthen the regeneration and give the step more room to reach the singular point, so none was kept. The whole-modulator runs keep the project's tolerances, T stays in signoff/pending, and each whole-modulator run is still cut in CI.
