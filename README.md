@@ -53,14 +53,14 @@ T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at reltol 1
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The whole-modulator figures come from runs of benches/uncut.toml, eight in parallel (signoff sim, 2026-12-23), the block figures from `signoff sim` runs of the block benches made the same day. Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The whole-modulator figures come from runs of benches/uncut.toml, eight in parallel (signoff sim, 2026-12-23), the block figures from the block benches of the sign-off configuration, run through `.ci/run` in a fresh clone the same day. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
 | ones density at +1/4 full scale, clocks 45 to 300 | 0.6249 at every corner (0.62490 at ss_m40C_1v08 to 0.62497 at ff_m40C_1v32), 0.62494 and 0.62505 in mismatch samples 1 and 2; samples 3 to 6 not rerun | 0.605 to 0.645 | mod_dc, four corners and two samples, uncut |
 | supply power, references and IBIAS excluded | 308.8 uW at tt_27C_1v20 (299.2 and 312.0 uW in samples 1 and 2) | at most 330 uW | mod_dc, tt_27C_1v20, uncut |
 | lowest virtual ground while running | +0.056 V at ss_m40C_1v08 | at least -0.1 V | mod_dc, four corners, uncut |
-| self-test counts | not measured: a run at tt_27C_1v20 was stopped by its 45-minute limit | 160 and 96 within 6 | selftest_hi, selftest_lo |
+| self-test counts | 160 and 96 at tt_27C_1v20 (52.3 and 52.6 CPU minutes, 373,269 and 374,842 accepted timepoints) | 160 and 96 within 6 | selftest_hi, selftest_lo, tt_27C_1v20, uncut |
 | ota1 unity-gain frequency, P2 load (P1 load) | 24.6 MHz (27.9 MHz) at ss_105C_1v08 | at least 15 MHz, 16.5 MHz on the schematic | ota1_ac, four corners |
 | ota1 phase margin, lower of P1 and P2 | 96.4 deg at ss_m40C_1v08 | at least 55 deg | ota1_ac, four corners |
 | ota1 common-mode phase margin | 71.0 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
@@ -68,19 +68,19 @@ Every figure below comes from schematic transistors with estimated wire loads; n
 | ota1 output common-mode error | -5.1 to +1.6 mV | within 10 mV | ota1_ac, four corners |
 | ota1 input noise, 20 Hz to 24 kHz (estimate from .noise) | 12.2 uV rms at ss_105C_1v08 | below 13 uV | ota1_ac, four corners |
 | ota1 power | 65.0 uW at tt_27C_1v20 | 70 uW | ota1_ac |
-| ota2 phase margin, lower of P1 and P2 | 100.7 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
+| ota2 phase margin, lower of P1 and P2 | 101.8 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
 | ota2 common-mode phase margin | 89.8 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
-| ota2 DC gain | 70.1 dB at ss_105C_1v08 | at least 60 dB | ota2_ac, four corners |
-| ota2 P2 and P1 settling, single-pole estimates | 0.80% and 0.22% at ss_105C_1v08 | 1.5% and 1% | ota2_ac, four corners |
-| ota2 power | 199.7 uW at tt_27C_1v20 | 215 uW | ota2_ac |
+| ota2 DC gain | 75.3 dB at ss_105C_1v08 | at least 60 dB | ota2_ac, four corners |
+| ota2 P2 and P1 settling, single-pole estimates with the bench's ideal capacitors | 0.36% and 0.08% at ss_105C_1v08 | 1.5% and 1% | ota2_ac, four corners |
+| ota2 power | 201.6 uW at tt_27C_1v20 | 215 uW | ota2_ac |
 | int1 A0 and B0 | 0.0996 and 0.0996 at every corner | 0.1 within 2% | int1_step, four corners |
 | int1 third-order term and the HD3 it implies at -6 dBFS | 1.0e-4, -84.1 dB at tt_27C_1v20 (-92.2 dB at ff_m40C_1v32) | | int1_step, four corners |
 | int1 lowest virtual ground and bottom plate | +0.012 V and +0.010 V at ss_105C_1v08 | at least -0.1 V | int1_step, four corners |
-| int2 B1, B2 | 0.9815, 0.9801 at ss_105C_1v08 | 1 within 3% | int2_step, four corners |
-| int2 A1, C0 | 0.1455, 0.0974 at ss_105C_1v08 | 0.15, 0.1 within 3% | int2_step, four corners |
-| int2 B3, B4 | 0.1454, 0.0962 at ss_105C_1v08 and ff_m40C_1v32 | 0.15, 0.1 within 3% | int2_step, four corners |
-| int2 residual at the end of P2, bank recharge residual in P1 | 2.19%, 0.66% at ss_105C_1v08 | 1.5%, 1% | int2_step, four corners |
-| int2 lowest virtual ground and bottom plate | +0.062 V and +0.168 V | at least -0.1 V | int2_step, four corners |
+| int2 B1, B2 | 0.9940 to 1.0111, 0.9937 to 1.0129 | 1 within 3% | int2_step, four corners |
+| int2 A1, C0 | 0.1475, 0.0981 at ss_105C_1v08 (lowest) | 0.15, 0.1 within 3% | int2_step, four corners |
+| int2 B3, B4 | 0.1481 to 0.1523, 0.1010 to 0.1021 | 0.15, 0.1 within 3% | int2_step, four corners |
+| int2 residual at the end of P2, bank recharge residual in P1 | 1.13%, 0.32% at ss_105C_1v08 | 1.5%, 1% | int2_step, four corners |
+| int2 lowest virtual ground and bottom plate | +0.061 V and +0.169 V | at least -0.1 V | int2_step, four corners |
 | comparator decision time at 1 mV | 1.58 ns at ss_m40C_1v08 | within 100 ns | comparator, four corners |
 | non-overlap of P1 and P2 | 3.80 ns at ff_m40C_1v32, 8.58 ns at ss_105C_1v08 | 3 to 10 ns | clockgen, four corners |
 | early phase lead, falling and rising | 1.57 ns and 1.43 ns at ff_m40C_1v32 | at least 1 ns | clockgen, four corners |

@@ -168,3 +168,5 @@ The charge tolerance is the lever: the logic, the switches and the phase lines c
 Node dumps up to the stops show two places. At the ff_m40C_1v32 stop the comparator latch is regenerating from a balanced start (the reset clocks strobe it at zero input), and the ss_105C_1v08 stop falls 4.1 ns into a clock, at the strobe. In the reproducer below the step doubles at each point through the regeneration (26, 47, 93, 187 ps at ss_105C_1v08), because the truncation error of a small difference stays under the loose tolerance, until it is about 1.5 times the latch's time constant (108 ps), where the second-order Gear step of a growing mode is singular. Newton fails there and never recovers: the retries shrink the step to 5e-21 s, and 100 iterations a point in place of 10 end the run at the same instant. The tt_27C_1v20 stop lies in the clock generator, where high2 rises on the slow ramp of its delay ladder with a 277 ps step; its mechanism was not found. tests/cases/comparator_stop.sp reproduces the first kind with the comparator and the register alone (54 transistors) strobed at zero input: at chgtol 3e-13 it stops at 17.50 us at ss_105C_1v08, and at the default it runs its 300 strobes to the end at all four corners (`signoff sim benches/uncut.toml comparator_stop --corner ss_105C_1v08`).
 
 Three comparator changes were run on that reproducer, at chgtol 3e-13 and 1e-12, zero and +/-0.5 mV inputs and three corners (12 runs each). The comparator as built stopped in 2 of 12 runs. 73 fF and 150 fF MIM capacitors on the latch outputs stopped in 5 and 4 of 12, and 600 fF with inverters and a NAND latch in place of the NOR latch in 5 of 12. Larger latch nodes lengthen the regeneration and give the step more room to reach the singular point, so none was kept. The whole-modulator runs keep the project's tolerances, T stays in signoff/pending, and each whole-modulator run is still cut in CI.
+
+The self-test decks cost more than mod_dc for the same 317 clocks: 373,269 and 374,842 accepted timepoints and about 1.62 million Newton iterations each, 52.3 and 52.6 CPU minutes at tt_27C_1v20 against mod_dc's 204,488 and 31.1 minutes in the same wave of runs (signoff sim, benches/uncut.toml, 2026-12-23). Both count 160 and 96 exactly. The extra timepoints come with the ones counter in d_cosim and its bridges to and from the analog clock and count lines; where they fall has not been measured yet, and it is the next place to look, since the self-tests now set the length of an uncut sign-off run.
