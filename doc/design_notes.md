@@ -169,4 +169,4 @@ Node dumps up to the stops show two places. At the ff_m40C_1v32 stop the compara
 
 Three comparator changes were run on that reproducer, at chgtol 3e-13 and 1e-12, zero and +/-0.5 mV inputs and three corners (12 runs each). The comparator as built stopped in 2 of 12 runs. 73 fF and 150 fF MIM capacitors on the latch outputs stopped in 5 and 4 of 12, and 600 fF with inverters and a NAND latch in place of the NOR latch in 5 of 12. Larger latch nodes lengthen the regeneration and give the step more room to reach the singular point, so none was kept. The whole-modulator runs keep the project's tolerances, T stays in signoff/pending, and each whole-modulator run is still cut in CI.
 
-The self-test decks cost more than mod_dc for the same 317 clocks: 373,269 and 374,842 accepted timepoints and about 1.62 million Newton iterations each, 52.3 and 52.6 CPU minutes at tt_27C_1v20 against mod_dc's 204,488 and 31.1 minutes in the same wave of runs (signoff sim, benches/uncut.toml, 2026-12-23). Both count 160 and 96 exactly. The extra timepoints come with the ones counter in d_cosim and its bridges to and from the analog clock and count lines; where they fall has not been measured yet, and it is the next place to look, since the self-tests now set the length of an uncut sign-off run.
+The self-test decks cost more than mod_dc for the same 317 clocks: 373,269 and 374,842 accepted timepoints and about 1.62 million Newton iterations each, 52.3 and 52.6 CPU minutes at tt_27C_1v20 against mod_dc's 204,488 and 31.1 minutes in the same wave of runs (signoff sim, benches/uncut.toml, 2026-12-23). They count 160 and 96. On a 27-clock cut of selftest_hi at tt_27C_1v20 the count is 26,454 accepted timepoints against mod_dc's 14,769, spread evenly over the clock. Without the counter and its bridges the cut gives 14,832, and with the input adc_bridge alone (no d_cosim and no dac_bridge) 26,454 again, so the one input bridge doubles the timepoints of the whole analog circuit. Why it does has not been found. Finding what the bridge does to the step control, and a cheaper way to bring CLK, RST_N and DOUT into d_cosim, is the next step, since the self-tests now set the length of an uncut sign-off run.
