@@ -137,7 +137,7 @@ XCB3N  BN  LB3N  cap_cmim  w=34.6u  l=34.6u
 * ------------------------------------------------------------------------
 * The plates sit at VREFP and VREFN after each P2, so the P1 short
 * leaves both exactly at VCM without a VCM switch. The capacitor is 3%
-* over its 1.2 pF ratio because B4 reads 2 to 4% low at every corner.
+* over its 1.2 pF ratio, since at 1.2 pF B4 read 2 to 4% low at every corner.
 XSB4SN  LB4P  P1   LB4N   VSS  sg13_lv_nmos  w=5u  l=0.13u  ng=1  ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XSB4SP  LB4P  P1N  LB4N   VDD  sg13_lv_pmos  w=5u  l=0.13u  ng=1  ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XD4PP   LB4P  GPP  VREFP  VDD  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u

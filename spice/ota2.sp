@@ -30,7 +30,7 @@ XMB6   VBP    VBP    VDD   VDD  sg13_lv_pmos  w=0.5u l=1u    ng=1  ad=0.17p  as=
 * ------------------------------------------------------------------------
 * tail, 120 uA
 * The pair's gm sets int2's settling in P2, so the tail takes 20 uA from
-* the top sources. The sinks keep 80 uA and the supply current is unchanged.
+* the top sources. The sinks keep 80 uA, and ota2's power rises by about 1%.
 XM0    TAIL   IBIAS  VDD   VDD  sg13_lv_pmos  w=96u  l=1u    ng=16 ad=16.32p as=17.4p  pd=103.2u ps=110.4u
 
 * input pair, near weak inversion for a high gm/Id at 105 C

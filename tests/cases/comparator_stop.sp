@@ -5,8 +5,8 @@ comparator_stop: comparator and register strobed at zero input, loose charge tol
 * ------------------------------------------------------------------------
 * The inputs sit exactly at VCM, so every strobe starts the latch from a
 * balanced state, as in the reset clocks of the whole modulator. With
-* chgtol raised to 3e-13 the run stops at 17.50 us at ss_105C_1v08 (strobe
-* 46); at the default chgtol of 1e-14 it runs to its end.
+* chgtol raised to 3e-13 the run stops at 17.50 us at ss_105C_1v08, in the
+* 47th strobe; at the default chgtol of 1e-14 it runs to its end.
 
 .include ../../spice/comparator.sp
 

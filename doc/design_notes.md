@@ -138,7 +138,7 @@ The last 66 ns of each P2 step in int2_step at ss_105C_1v08 decay as one exponen
 | tail 120 uA, top sources 20 uA | 1.12 | 0.1487 |
 | tail 120 uA, top sources 20 uA, B4 3.2% larger (built) | 1.13 | 0.1481 |
 
-Fix: ota2's tail takes 120 uA and its top sources 20 uA each, so the input pair's gm rises by about 20% while the sinks keep 80 uA and the supply current stays the same (ota2 201.6 uW at tt_27C_1v20, against 199.7 uW). B4 is 1.24 pF a side, 3.2% over its ratio, because it read 2 to 4% low at every corner; B4 now spans 0.1010 to 0.1021 and B3 0.1481 to 0.1523 over the four corners, and the P2 residual is 1.13% at ss_105C_1v08 (int2_step, schematic, four corners). A low B4 had also pulled A1 and C0 down through the fit, since the fit's regressors are correlated; A1 moved between 0.1432 and 0.1475 over the attempts above.
+Fix: ota2's tail takes 120 uA and its top sources 20 uA each, so the input pair's gm rises by about 20% while the sinks keep 80 uA and ota2's power rises by about 1% (201.6 uW at tt_27C_1v20, against 199.7 uW). B4 is 1.24 pF a side, 3.2% over its ratio, because it read 2 to 4% low at every corner; B4 now spans 0.1010 to 0.1021 and B3 0.1481 to 0.1523 over the four corners, and the P2 residual is 1.13% at ss_105C_1v08 (int2_step, schematic, four corners). A low B4 had also pulled A1 and C0 down through the fit, since the fit's regressors are correlated; A1 moved between 0.1432 and 0.1475 over the attempts above.
 
 The cascode boosters still collapse for a moment at the start of each transfer: the fold node jumps about 150 mV, the booster pulls one cascode gate down to about 0.02 V, and its 1.5 uA load takes about 27 ns to bring it back. Tripling the booster current removed the collapse but left the 38 ns tail unchanged, so the boosters were kept.
 
