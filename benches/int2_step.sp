@@ -15,7 +15,7 @@ int2_step: second integrator coefficients and settling
 
 * clocks fitted by the step fit
 .param fit_first=20
-.param fit_last=80
+.param fit_last=200
 
 * supply, references, bias
 VDD    vdd    0  PWL(0 0 1u {vdd})
@@ -28,13 +28,18 @@ IB     vbsup  ibias  10u
 XBIAS  ibias  ib1  ib2  vdd  0  bias
 RIB1   vdd    ib1  50k
 
-* v1 and x, slow sines of unrelated frequencies
-VV1P   v1ps   0  SIN(0.6 0.03 {1/(37*per)} {t0})
-VV1N   v1ns   0  SIN(0.6 -0.03 {1/(37*per)} {t0})
+* v1 and x, sines held for a clock
+* Each value changes halfway through P2, while the A1 and C0 capacitors are
+* shorted, so the charge they take does not depend on when P1 ends. x is
+* at -6 dBFS, so w spreads as in the modulator.
+.param v1_period=13.7
+.param x_period=97
+BV1P   v1ps   0  V = 0.6 + 0.045*sin(2*pi*floor((time-{t0})/{per}+1.25)/{v1_period})
+BV1N   v1ns   0  V = 0.6 - 0.045*sin(2*pi*floor((time-{t0})/{per}+1.25)/{v1_period})
 RV1P   v1ps   v1p  2k
 RV1N   v1ns   v1n  2k
-VXP    xps    0  SIN(0.6 0.06 {1/(61*per)} {t0})
-VXN    xns    0  SIN(0.6 -0.06 {1/(61*per)} {t0})
+BXP    xps    0  V = 0.6 + 0.15*sin(2*pi*floor((time-{t0})/{per}+1.25)/{x_period})
+BXN    xns    0  V = 0.6 - 0.15*sin(2*pi*floor((time-{t0})/{per}+1.25)/{x_period})
 RXP    xps    xp  200
 RXN    xns    xn  200
 
@@ -61,15 +66,15 @@ CGPN   gpn    0  20f
 CGNP   gnp    0  20f
 CGNN   gnn    0  20f
 
-.tran 4n {t0+82*per}
+.tran 4n {t0+(fit_last+2)*per}
 .save v(wp) v(wn) v(v1p) v(v1n) v(xp) v(xn) v(y) v(xdut.lb1p) v(xdut.lb1n)
 +     v(xdut.vgp) v(xdut.vgn) v(xdut.bp) v(xdut.bn)
 
 * lowest virtual-ground and bottom-plate voltage after reset
-.meas tran vgp_min  min v(xdut.vgp)  from={t0} to={t0+82*per}
-.meas tran vgn_min  min v(xdut.vgn)  from={t0} to={t0+82*per}
-.meas tran bp_min   min v(xdut.bp)   from={t0} to={t0+82*per}
-.meas tran bn_min   min v(xdut.bn)   from={t0} to={t0+82*per}
+.meas tran vgp_min  min v(xdut.vgp)  from={t0} to={t0+(fit_last+2)*per}
+.meas tran vgn_min  min v(xdut.vgn)  from={t0} to={t0+(fit_last+2)*per}
+.meas tran bp_min   min v(xdut.bp)   from={t0} to={t0+(fit_last+2)*per}
+.meas tran bn_min   min v(xdut.bn)   from={t0} to={t0+(fit_last+2)*per}
 .meas tran vg_min_v     param='min(vgp_min, vgn_min)'
 .meas tran plate_min_v  param='min(bp_min, bn_min)'
 

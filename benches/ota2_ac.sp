@@ -145,6 +145,55 @@ EC2    vc2  0    VOL='(v(o2p)+v(o2n))/2-shift2'
 RC2    vc2  xd2.cmc  10Meg
 
 * ------------------------------------------------------------------------
+* DC gain over the output swing
+* ------------------------------------------------------------------------
+* Each probe carries XD2's P2 network with its servo offset by VOD, so the
+* DC loop holds the differential output at VOD. XD2 gives the 0 V level.
+* RC reaches the CMC node of XOTA through the flattened name xota.cmc.
+.subckt swing_probe ap an op on vcm ph1 ph0 vdd vod=0
+XOTA   an   ap   op   on   vcm  ib  ph0  ph1  ph1  ph0  vdd  0  ota2
+IB     ib   0    5u
+VIP    ap   np   DC 0 AC 0.5
+VIN    an   nn   DC 0 AC 0.5 180
+CIP    np   op   12p
+CIN    nn   on   12p
+CGP    np   0    0.25p
+CGN    nn   0    0.25p
+RBP    np   bp   500
+RBN    nn   bn   500
+CBP    bp   lbp  12p
+CBN    bn   lbn  12p
+XBN    lbp  ph1  lbn  0    sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+XBP    lbp  ph0  lbn  vdd  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+RCP    np   cp   500
+RCN    nn   cn   500
+CCP    cp   lcp  12p
+CCN    cn   lcn  12p
+XCN    lcp  ph1  lcn  0    sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+XCP    lcp  ph0  lcn  vdd  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+RSP    np   sp   1k
+RSN    nn   sn   1k
+CSP    sp   ls   6p
+CSN    sn   ls   6p
+RLB    lbp  vcm  1G
+RLC    lcp  vcm  1G
+RLS    ls   0    1G
+CKP    op   0    10f
+CKN    on   0    10f
+EP     ep   0    VOL='vrefn+0.5*(v(op)-v(on)-vod)'
+EN     en   0    VOL='vrefn-0.5*(v(op)-v(on)-vod)'
+RP     ep   np   1G
+RN     en   nn   1G
+EC     vc   0    VOL='(v(op)+v(on))/2-shift2'
+RC     vc   xota.cmc  10Meg
+.ends swing_probe
+
+XM300  am300p  am300n  om300p  om300n  vcm  ph1  ph0  vdda  swing_probe  vod=-0.3
+XM150  am150p  am150n  om150p  om150n  vcm  ph1  ph0  vdda  swing_probe  vod=-0.15
+XP150  ap150p  ap150n  op150p  op150n  vcm  ph1  ph0  vdda  swing_probe  vod=0.15
+XP300  ap300p  ap300n  op300p  op300n  vcm  ph1  ph0  vdda  swing_probe  vod=0.3
+
+* ------------------------------------------------------------------------
 * Common-mode loop, A_cm with CMC driven
 * ------------------------------------------------------------------------
 XA1    g3n  g3p  o3p  o3n  vcm  a1ib  ph1  ph0  ph0  ph1  vdda  0  ota2
@@ -263,6 +312,32 @@ if cm_err_mv > 10
   quit 1
 end
 
+* output levels of the swing probes
+let voderr = vector(5)
+let voderr[0] = 1000*abs(v(om300p)-v(om300n)+0.3)
+let voderr[1] = 1000*abs(v(om150p)-v(om150n)+0.15)
+let voderr[2] = 1000*abs(v(o2p)-v(o2n))
+let voderr[3] = 1000*abs(v(op150p)-v(op150n)-0.15)
+let voderr[4] = 1000*abs(v(op300p)-v(op300n)-0.3)
+let vod_err_mv = vecmax(voderr)
+let swcm = vector(4)
+let swcm[0] = 1000*abs((v(om300p)+v(om300n))/2 - $vcmref)
+let swcm[1] = 1000*abs((v(om150p)+v(om150n))/2 - $vcmref)
+let swcm[2] = 1000*abs((v(op150p)+v(op150n))/2 - $vcmref)
+let swcm[3] = 1000*abs((v(op300p)+v(op300n))/2 - $vcmref)
+let swing_cm_mv = vecmax(swcm)
+print vod_err_mv swing_cm_mv
+if vod_err_mv > 3
+  print voderr
+  echo "ota2_ac: a swing probe output more than 3 mV off its level"
+  quit 1
+end
+if swing_cm_mv > 10
+  print swcm
+  echo "ota2_ac: a swing probe common mode off VCM by more than 10 mV"
+  quit 1
+end
+
 * loop gains
 ac dec 40 10 10g
 let t1 = -(v(n1p)-v(n1n))/(v(a1p)-v(a1n))
@@ -307,6 +382,24 @@ meas ac pm_p2 find pt2 at=$fp2
 meas ac cm_pm_p1 find pc1 at=$fc1
 meas ac cm_pm_p2 find pc2 at=$fc2
 let dc_gain_db = db(ma2[0])
+
+* DC gain over the output swing, first AC point
+let am300 = mag((v(om300p)-v(om300n))/(v(am300p)-v(am300n)))
+let am150 = mag((v(om150p)-v(om150n))/(v(am150p)-v(am150n)))
+let ap150 = mag((v(op150p)-v(op150n))/(v(ap150p)-v(ap150n)))
+let ap300 = mag((v(op300p)-v(op300n))/(v(ap300p)-v(ap300n)))
+let gain_m300_db = db(am300[0])
+let gain_m150_db = db(am150[0])
+let gain_p150_db = db(ap150[0])
+let gain_p300_db = db(ap300[0])
+let gains = vector(5)
+let gains[0] = gain_m300_db
+let gains[1] = gain_m150_db
+let gains[2] = dc_gain_db
+let gains[3] = gain_p150_db
+let gains[4] = gain_p300_db
+let gain_swing_db = vecmin(gains)
+
 let ugf_mhz = f_u2/1e6
 let ugf_p1_mhz = f_u1/1e6
 * single-pole estimates from the loop crossovers, 150 ns of each phase
@@ -318,6 +411,7 @@ let power_uw = $power
 print pm_p1 pm_p2 pm_deg
 print cm_pm_p1 cm_pm_p2 cm_pm_deg
 print dc_gain_db ugf_mhz ugf_p1_mhz settle_p2_pct settle_p1_pct
+print gain_m300_db gain_m150_db gain_p150_db gain_p300_db gain_swing_db
 print power_uw
 rusage time
 .endc

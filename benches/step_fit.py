@@ -77,8 +77,8 @@ def late_p1(t0, period, clocks):
 
 
 def end_p1(t0, period, clocks):
-    """Where the P1 samples are taken, just before P1E falls."""
-    return t0 + (clocks - 1) * period + 0.48 * period
+    """Just before P1E falls, where the banks and the input capacitors take their samples."""
+    return t0 + (clocks - 1) * period + 0.5 * period - 2e-9
 
 
 def late_p2(t0, period, clocks):
@@ -117,23 +117,122 @@ def hd3_db(linear, cubic, amplitude=HD3_AMPLITUDE):
 # ------------------------------------------------------------------------
 # int2: w[k] - w[k-1] = B1 w[k-1] - B2 w[k-2] + A1 v1 + C0 x - B4 y - B3 (y - y_prev)
 # ------------------------------------------------------------------------
-def int2_figures(record, t0, period, first, last, vdd):
+def int2_samples(record, t0, period, first, last, vdd):
+    """w as the banks take it at the end of each P1 (w[k] in clock k+1) from
+    clock first-2 to last, and the drive of each clock from first to last."""
     clocks = np.arange(first, last + 1)
-    # w[k] is held in P1 of clock k+1
-    w = differential(record, "wp", "wn", late_p1(t0, period, np.arange(first - 1, last + 2)))
-    v1 = differential(record, "v1p", "v1n", end_p1(t0, period, clocks))
-    x = differential(record, "xp", "xn", end_p1(t0, period, clocks))
-    y_now = bit(record, "y", late_p2(t0, period, clocks), vdd)
-    y_before = bit(record, "y", late_p1(t0, period, clocks), vdd)
-    found, residual = fit(w[2:] - w[1:-1], {"w1": w[1:-1], "w2": w[:-2], "v1": v1, "x": x,
-                                             "y_now": y_now, "y_before": y_before})
+    w = differential(record, "wp", "wn", end_p1(t0, period, np.arange(first - 1, last + 2)))
+    drive = {"v1": differential(record, "v1p", "v1n", end_p1(t0, period, clocks)),
+             "x": differential(record, "xp", "xn", end_p1(t0, period, clocks)),
+             "y_now": bit(record, "y", late_p2(t0, period, clocks), vdd),
+             "y_before": bit(record, "y", late_p1(t0, period, clocks), vdd),
+             "y_earlier": bit(record, "y", late_p1(t0, period, clocks - 1), vdd)}
+    return w, drive
+
+
+def int2_figures(record, t0, period, first, last, vdd):
+    w, drive = int2_samples(record, t0, period, first, last, vdd)
+    found, residual = fit(w[2:] - w[1:-1], {"w1": w[1:-1], "w2": w[:-2], **drive})
     b3 = found["y_before"]
     figures = {"b1": found["w1"], "b2": -found["w2"], "a1": found["v1"], "c0": found["x"],
                "b3": b3, "b4": -found["y_now"] - b3, "offset_fs": found["offset"],
                "fit_rms_fs": float(np.sqrt(np.mean(residual ** 2)))}
-    figures["settle_p2_pct"] = settling(record, "wp", "wn", p2_window(t0, period, clocks))
-    figures["settle_p1_pct"] = settling(record, "xdut.lb1p", "xdut.lb1n", p1_window(t0, period, clocks))
+    figures.update(zero_figures(w, drive))
+    figures["settle_p2_pct"] = settling(record, "wp", "wn", p2_window(t0, period, np.arange(first, last + 1)))
+    figures["settle_p1_pct"] = settling(record, "xdut.lb1p", "xdut.lb1n", p1_window(t0, period, np.arange(first, last + 1)))
     return figures
+
+
+# ------------------------------------------------------------------------
+# int2 zero pair, d = B2 - B1, from the whole trajectory
+# ------------------------------------------------------------------------
+# q is the charge of Ci2, as the output voltage it gives, and s the output
+# that the banks take at the end of P1. Each P1 joins the emptied banks to
+# the output, which dips by nearly the whole swing and slews back, so s
+# falls short of q by a share that grows with the swing:
+#   s = q + cubic q^3
+#   q[k] = q[k-1] + B1 s[k-1] - B2 s[k-2] + A1 v1 + C0 x - B4 y - B3 (y - y_prev)
+#          + B5 y_earlier + offset
+# The run starts from two fitted states and takes only the recorded drive,
+# so every sample of s weighs on d. y_earlier, the bit two clocks back,
+# carries 2e-4 to 4e-4 of full scale at tt and ff, whose path through the
+# circuit was not isolated, and the fit would bend d to absorb it.
+ZERO_DRIVES = ("v1", "x", "y_now", "y_before", "y_earlier")
+
+
+def zero_run(parameters, drive):
+    """s of the equation and its derivative against each parameter. The
+    parameters are b1, d, cubic, a weight for each column of drive, then the
+    two starting states."""
+    b1, d, cubic = parameters[:3]
+    clocks, columns = drive.shape
+    weights = parameters[3:3 + columns]
+    q = np.zeros(clocks + 2)
+    dq = np.zeros((clocks + 2, len(parameters)))
+    q[:2] = parameters[-2:]
+    dq[0, -2] = dq[1, -1] = 1.0
+    s = q + cubic * q ** 3
+    ds = np.zeros_like(dq)
+    for n in range(clocks + 2):
+        if n >= 2:
+            q[n] = q[n - 1] + b1 * s[n - 1] - (b1 + d) * s[n - 2] + drive[n - 2] @ weights
+            dq[n] = dq[n - 1] + b1 * ds[n - 1] - (b1 + d) * ds[n - 2]
+            dq[n, 0] += s[n - 1] - s[n - 2]
+            dq[n, 1] -= s[n - 2]
+            dq[n, 3:3 + columns] += drive[n - 2]
+            s[n] = q[n] + cubic * q[n] ** 3
+        ds[n] = (1 + 3 * cubic * q[n] ** 2) * dq[n]
+        ds[n, 2] += q[n] ** 3
+    return s, ds
+
+
+def zero_fit(w, drive):
+    """Gauss-Newton fit of the trajectory to every sample of w. Returns d,
+    its standard error, the cubic and the rms residual."""
+    columns = np.column_stack([drive[name] for name in ZERO_DRIVES] + [np.ones(len(w) - 2)])
+    if len(w) < 2 * (len(ZERO_DRIVES) + 6) or not np.all(np.isfinite(w)):
+        raise RecordError("too few finite samples of w for the trajectory fit")
+    found, _ = fit(w[2:] - w[1:-1], {"w1": w[1:-1], "w2": w[:-2], **drive})
+    parameters = np.array([found["w1"], -found["w2"] - found["w1"], 0.0] + [found[name] for name in ZERO_DRIVES]
+                          + [found["offset"], w[0], w[1]])
+    damping = 1e-3
+    s, ds = zero_run(parameters, columns)
+    cost = np.sum((w - s) ** 2)
+    for _ in range(200):
+        normal = ds.T @ ds
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), ds.T @ (w - s))
+        trial = parameters + step
+        s_trial, ds_trial = zero_run(trial, columns)
+        cost_trial = np.sum((w - s_trial) ** 2)
+        if np.isfinite(cost_trial) and cost_trial <= cost:
+            converged = cost - cost_trial <= 1e-12 * cost + 1e-30
+            parameters, s, ds, cost = trial, s_trial, ds_trial, cost_trial
+            damping = max(damping / 10, 1e-12)
+            if converged:
+                break
+        else:
+            damping *= 10
+            if damping > 1e6:
+                break
+    else:
+        raise RecordError("the trajectory fit did not converge")
+    freedom = len(w) - len(parameters)
+    covariance = cost / freedom * np.linalg.inv(ds.T @ ds)
+    return {"d": float(parameters[1]), "d_se": float(np.sqrt(covariance[1, 1])), "cubic": float(parameters[2]),
+            "rms": float(np.sqrt(cost / len(w)))}
+
+
+def zero_figures(w, drive):
+    """d from the whole record, and from its two halves, which must agree
+    before the equation is taken to describe the record."""
+    whole = zero_fit(w, drive)
+    middle = (len(w) - 2) // 2
+    first = zero_fit(w[:middle + 2], {name: values[:middle] for name, values in drive.items()})
+    second = zero_fit(w[middle:], {name: values[middle:] for name, values in drive.items()})
+    return {"zero_d": whole["d"], "zero_d_se": whole["d_se"], "zero_d_first": first["d"],
+            "zero_d_second": second["d"], "zero_d_halves": abs(first["d"] - second["d"]),
+            "zero_cubic": whole["cubic"], "zero_rms_fs": whole["rms"],
+            "zero_rms_ratio": whole["rms"] / min(first["rms"], second["rms"])}
 
 
 def p2_window(t0, period, clocks):

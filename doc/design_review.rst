@@ -225,6 +225,69 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - The model's figure is the median of its window peaks.
      - For the agreement bench, not built yet (``swing_agreement`` in
        ``signoff/pending``).
+   * - 24
+     - The SNDR row rests on d = B2 - B1, the position of the double
+       integrator's zero pair, which nothing measured. SQNR at -6 dBFS
+       falls from 86 dB at d = 0.0017 to 77.8 dB at d = 0 and 74.4 dB at
+       d = -0.001.
+     - serious
+     - One unit of each side's B1 bank is 0.26 um narrower (17.4 fF of
+       area and perimeter), which raised the measured d by about 0.0015 to
+       between 0.0014 and 0.0018 at the four corners (design notes,
+       section 29).
+     - Own row ``int2_zero`` (``int2_step.zero_d`` from 0.0008 to 0.0026)
+       at every corner. The mismatch samples come with the corners work,
+       and the model that takes d is not built yet.
+   * - 25
+     - ota2's gain moves d by about 2.5/A, and the plan's 60 dB allowed
+       d = 0.0037 at a low-gain corner.
+     - serious
+     - ota2's top sources run near weak inversion and its PMOS cascodes are
+       wider, so the gain over +/-0.3 V of output is at least 70.7 dB at
+       every corner, against 61.4 dB before (design notes, section 27).
+     - Own row ``ota2_gain`` (``ota2_ac.gain_swing_db``, at least 66 dB)
+       at every corner, and ``int2_zero`` measured with ota2 in place.
+   * - 26
+     - A fit of one clock's change cannot measure d to 1e-4.
+     - serious
+     - ``step_fit`` runs the int2 equation from two fitted states over the
+       whole record, driven only by the recorded inputs and bits, and fits
+       its parameters to every sample of w. No leak term on w[n-1] is
+       fitted.
+     - ``int2_step`` prints ``zero_d`` and ``zero_d_se`` (own row
+       ``int2_zero_se``, at most 1e-4). Unit tests read back d = +0.0017
+       and -0.0017 from records with noise, and fail short, garbled and
+       non-finite records.
+   * - 27
+     - The budget's quantisation line ignored settling.
+     - moderate
+     - Corrected in the plan. int2 leaves 0.93% of each P2 step at
+       ss_105C_1v08 since ota2's redesign.
+     - Own row ``int2_settle_p2``; the model's SNDR with the measured
+       residual is not built yet.
+   * - 28
+     - The budget lines did not say what each one held.
+     - moderate
+     - Corrected in the plan.
+     - ``model.sndr_db``, not built yet.
+   * - 29
+     - The int2 step record was not described by the linear int2 equation
+       to the 1e-4 that d needs: the halves of a record gave different d.
+     - serious
+     - Three causes were found from the records and waveforms (design
+       notes, section 26). The bench's continuous sines were sampled at an
+       uncertain instant, so v1 and x are now held for each clock and
+       change in P2. The banks take w as P1 ends, short of its settled
+       value by a share that grows with the swing, so the fit reads w at
+       that instant and carries a cubic term for it. A weight on the bit
+       two clocks back, whose path was not isolated, is a drive of the
+       equation. At ss_105C_1v08 and ss_m40C_1v08 the record still departs
+       from the equation.
+     - Own rows ``int2_zero_halves`` (halves within 4e-4) and
+       ``int2_zero_fit`` (whole residual at most 1.5 times a half's) at
+       every corner. A unit test shows a record with a cubic leak, a term
+       the fit lacks, failing them. The corners that miss stand in
+       ``signoff/pending``.
 
 A check made while the plan was fixed, rather than by a reviewer, found
 that a minimum sg13_lv NMOS has a threshold of 0.51 V at ss and -40 C. Each

@@ -70,8 +70,10 @@ XCC0P  BP  LC0P  cap_cmim  w=28.25u  l=28.25u
 XCC0N  BN  LC0N  cap_cmim  w=28.25u  l=28.25u
 
 * ------------------------------------------------------------------------
-* B1 bank, 12 pF, +w[n-1] on every clock
+* B1 bank, 11.99 pF, +w[n-1] on every clock
 * ------------------------------------------------------------------------
+* One unit a side is 0.26 um narrower, 17.4 fF of area and perimeter, so
+* that B1 sits about 0.15% under B2 and the zero pair lies near 18.5 kHz.
 XSB1PN  WP    P1   LB1P  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
 XSB1PP  WP    P1N  LB1P  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
 XSB1NN  WN    P1   LB1N  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
@@ -81,11 +83,11 @@ XSB1SP  LB1P  P2N  LB1N  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=1
 XCB1P1  BP  LB1P  cap_cmim  w=44.68u  l=44.68u
 XCB1P2  BP  LB1P  cap_cmim  w=44.68u  l=44.68u
 XCB1P3  BP  LB1P  cap_cmim  w=44.68u  l=44.68u
-XCB1P4  BP  LB1P  cap_cmim  w=44.68u  l=44.68u
+XCB1P4  BP  LB1P  cap_cmim  w=44.42u  l=44.68u
 XCB1N1  BN  LB1N  cap_cmim  w=44.68u  l=44.68u
 XCB1N2  BN  LB1N  cap_cmim  w=44.68u  l=44.68u
 XCB1N3  BN  LB1N  cap_cmim  w=44.68u  l=44.68u
-XCB1N4  BN  LB1N  cap_cmim  w=44.68u  l=44.68u
+XCB1N4  BN  LB1N  cap_cmim  w=44.42u  l=44.68u
 
 * ------------------------------------------------------------------------
 * B2 bank a, 12 pF, samples -w on even P1, transfers on odd P2
@@ -134,19 +136,18 @@ XCB3P  BP  LB3P  cap_cmim  w=34.6u  l=34.6u
 XCB3N  BN  LB3N  cap_cmim  w=34.6u  l=34.6u
 
 * ------------------------------------------------------------------------
-* B4, 1.24 pF, shorted in P1, DAC level in P2
+* B4, 1.2 pF, shorted in P1, DAC level in P2
 * ------------------------------------------------------------------------
 * The plates sit at VREFP and VREFN after each P2, so the P1 short
-* leaves both exactly at VCM without a VCM switch. The capacitor is 3%
-* over its 1.2 pF ratio, since at 1.2 pF B4 read 2 to 4% low at every corner.
+* leaves both exactly at VCM without a VCM switch.
 XSB4SN  LB4P  P1   LB4N   VSS  sg13_lv_nmos  w=5u  l=0.13u  ng=1  ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XSB4SP  LB4P  P1N  LB4N   VDD  sg13_lv_pmos  w=5u  l=0.13u  ng=1  ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XD4PP   LB4P  GPP  VREFP  VDD  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
 XD4PN   LB4P  GPN  VREFN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
 XD4NP   LB4N  GNP  VREFP  VDD  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
 XD4NN   LB4N  GNN  VREFN  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
-XCB4P  BP  LB4P  cap_cmim  w=28.7u   l=28.7u
-XCB4N  BN  LB4N  cap_cmim  w=28.7u   l=28.7u
+XCB4P  BP  LB4P  cap_cmim  w=28.25u  l=28.25u
+XCB4N  BN  LB4N  cap_cmim  w=28.25u  l=28.25u
 
 * ------------------------------------------------------------------------
 * Integrating capacitors, 12 pF a side

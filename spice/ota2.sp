@@ -8,22 +8,22 @@
 * Bias
 * ------------------------------------------------------------------------
 * reference diode, 5 uA sunk by the bias block
-XMB0   IBIAS  IBIAS  VDD   VDD  sg13_lv_pmos  w=4u   l=1u    ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u   ; wide, so the PMOS sources run at low VDSAT
+XMB0   IBIAS  IBIAS  VDD   VDD  sg13_lv_pmos  w=12u  l=1u    ng=1  ad=4.08p  as=4.08p  pd=24.7u  ps=24.7u   ; wide, so the PMOS sources run near weak inversion
 
 * CMFB reference, scaled replica of a fold sink and its cascode, 5 uA
 * At half this current the common-mode error spread over 16 mV across the
 * corners, against 10 mV here.
-XMB1   VBN    IBIAS  VDD   VDD  sg13_lv_pmos  w=4u   l=1u    ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMB1   VBN    IBIAS  VDD   VDD  sg13_lv_pmos  w=12u  l=1u    ng=1  ad=4.08p  as=4.08p  pd=24.7u  ps=24.7u
 XMB7   VBN    VBC    VBX   VSS  sg13_lv_nmos  w=10.8u l=4u   ng=2  ad=1.84p  as=2.75p  pd=12.2u  ps=18.3u   ; cascode gives the sink replica the fold node's VDS
-XMB2   VBX    VBN    VSS   VSS  sg13_lv_nmos  w=8.25u l=2.5u ng=1  ad=2.8p   as=2.8p   pd=17.2u  ps=17.2u   ; replica of the sinks, tuned to the needed CMC over the corners
+XMB2   VBX    VBN    VSS   VSS  sg13_lv_nmos  w=8.1u  l=2.5u ng=1  ad=2.75p  as=2.75p  pd=16.9u  ps=16.9u   ; replica of the sinks, tuned to the needed CMC over the corners
 
 * replica cascode gate, 1.25 uA
-XMB3   VBC    IBIAS  VDD   VDD  sg13_lv_pmos  w=1u   l=1u    ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMB3   VBC    IBIAS  VDD   VDD  sg13_lv_pmos  w=3u   l=1u    ng=1  ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
 XMB4   VBC    VBC    VSS   VSS  sg13_lv_nmos  w=0.5u l=8u    ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   ; puts the replica drain near the boosted fold nodes
 
 * PMOS cascode gate
 XMB5   VBP    VBN    VSS   VSS  sg13_lv_nmos  w=4.1u l=2.5u  ng=1  ad=1.39p  as=1.39p  pd=8.8u   ps=8.8u
-XMB6   VBP    VBP    VDD   VDD  sg13_lv_pmos  w=0.5u l=1u    ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   ; keeps the top sources out of triode
+XMB6   VBP    VBP    VDD   VDD  sg13_lv_pmos  w=0.8u l=1u    ng=1  ad=0.27p  as=0.27p  pd=2.28u  ps=2.28u   ; top sources 20 to 30 mV over VDSAT, the rest of the headroom goes to the cascodes
 
 * ------------------------------------------------------------------------
 * Input stage
@@ -31,7 +31,7 @@ XMB6   VBP    VBP    VDD   VDD  sg13_lv_pmos  w=0.5u l=1u    ng=1  ad=0.17p  as=
 * tail, 120 uA
 * The pair's gm sets int2's settling in P2, so the tail takes 20 uA from
 * the top sources. The sinks keep 80 uA, and ota2's power rises by about 1%.
-XM0    TAIL   IBIAS  VDD   VDD  sg13_lv_pmos  w=96u  l=1u    ng=16 ad=16.32p as=17.4p  pd=103.2u ps=110.4u
+XM0    TAIL   IBIAS  VDD   VDD  sg13_lv_pmos  w=288u l=1u    ng=24 ad=49p    as=51p    pd=296u   ps=321u    ; fingers as wide as XMB0, 18 um fingers mirrored 12% low
 
 * input pair, near weak inversion for a high gm/Id at 105 C
 * The wells sit on the tail, which lowers the threshold and leaves the
@@ -56,16 +56,16 @@ XM6    OUTN   GN     FN    VSS  sg13_lv_nmos  w=16u  l=1u    ng=4  ad=2.72p  as=
 * VGS, 0.2 to 0.3 V over the corners.
 XM11   GP     FP     VSS   VSS  sg13_lv_nmos  w=12u  l=2u    ng=2  ad=2.04p  as=3.06p  pd=15.4u  ps=23.1u
 XM12   GN     FN     VSS   VSS  sg13_lv_nmos  w=12u  l=2u    ng=2  ad=2.04p  as=3.06p  pd=15.4u  ps=23.1u
-XM13   GP     IBIAS  VDD   VDD  sg13_lv_pmos  w=1.2u l=1u    ng=1  ad=0.41p  as=0.41p  pd=3.08u  ps=3.08u   ; 1.5 uA
-XM14   GN     IBIAS  VDD   VDD  sg13_lv_pmos  w=1.2u l=1u    ng=1  ad=0.41p  as=0.41p  pd=3.08u  ps=3.08u
+XM13   GP     IBIAS  VDD   VDD  sg13_lv_pmos  w=3.6u l=1u    ng=1  ad=1.22p  as=1.22p  pd=7.88u  ps=7.88u   ; 1.5 uA
+XM14   GN     IBIAS  VDD   VDD  sg13_lv_pmos  w=3.6u l=1u    ng=1  ad=1.22p  as=1.22p  pd=7.88u  ps=7.88u
 
 * PMOS cascodes
-XM7    OUTP   VBP    SP    VDD  sg13_lv_pmos  w=58u  l=1u    ng=8  ad=9.86p  as=11.1p  pd=65.8u  ps=74u     ; low VDSAT, 0.48 V shared with the source at 1.08 V
-XM8    OUTN   VBP    SN    VDD  sg13_lv_pmos  w=58u  l=1u    ng=8  ad=9.86p  as=11.1p  pd=65.8u  ps=74u
+XM7    OUTP   VBP    SP    VDD  sg13_lv_pmos  w=80u  l=1u    ng=8  ad=13.6p  as=15.3p  pd=82.7u  ps=103u    ; low VDSAT, the output at 0.75 V leaves 0.33 V for it and the source at 1.08 V
+XM8    OUTN   VBP    SN    VDD  sg13_lv_pmos  w=80u  l=1u    ng=8  ad=13.6p  as=15.3p  pd=82.7u  ps=103u
 
 * top sources, 20 uA
-XM9    SP     IBIAS  VDD   VDD  sg13_lv_pmos  w=16u  l=1u    ng=4  ad=2.72p  as=3.4p   pd=18.7u  ps=23.4u
-XM10   SN     IBIAS  VDD   VDD  sg13_lv_pmos  w=16u  l=1u    ng=4  ad=2.72p  as=3.4p   pd=18.7u  ps=23.4u
+XM9    SP     IBIAS  VDD   VDD  sg13_lv_pmos  w=48u  l=1u    ng=4  ad=8.16p  as=10.2p  pd=49.4u  ps=73.7u   ; wide for a VDSAT of 0.17 V at ss and 105 C
+XM10   SN     IBIAS  VDD   VDD  sg13_lv_pmos  w=48u  l=1u    ng=4  ad=8.16p  as=10.2p  pd=49.4u  ps=73.7u
 
 * ------------------------------------------------------------------------
 * Switched-capacitor CMFB

@@ -171,6 +171,84 @@ def test_int2_missing_bank_plates_fail(tmp_path):
 
 
 # ------------------------------------------------------------------------
+# int2 zero pair from the trajectory
+# ------------------------------------------------------------------------
+BENCH_RESIDUAL = 5e-5  # of full scale, about the bench's trajectory residual
+
+
+def zero_record(d, clocks=200, noise=0.0, cubic=0.0, leak=0.0, seed=1):
+    """w at the end of each P1 and the drive, from the int2 equation with the
+    bench's stimulus and a weight on the bit two clocks back: s = q + cubic q^3
+    is what the banks take, and leak adds -leak q^3 to each step, a term that
+    the fit lacks."""
+    values = dict(COEFFICIENTS, b1=1.0 - d, b2=1.0)
+    index = np.arange(clocks)
+    v1 = 0.15 * np.sin(2 * np.pi * index / 13.7)
+    x = 0.5 * np.sin(2 * np.pi * index / 97)
+    q, s = np.zeros(clocks + 2), np.zeros(clocks + 2)
+    y = -np.ones(clocks + 2)
+    for k in range(clocks):
+        n = k + 2
+        y[n] = 1.0 if s[n - 1] > 0 else -1.0
+        q[n] = (q[n - 1] + values["b1"] * s[n - 1] - values["b2"] * s[n - 2] + values["a1"] * v1[k]
+                + values["c0"] * x[k] - values["b4"] * y[n] - values["b3"] * (y[n] - y[n - 1])
+                - 3e-4 * y[n - 2] - leak * q[n - 1] ** 3)
+        s[n] = q[n] + cubic * q[n] ** 3
+    w = s + noise * np.random.default_rng(seed).standard_normal(clocks + 2)
+    return w, {"v1": v1, "x": x, "y_now": y[2:], "y_before": y[1:-1], "y_earlier": y[:-2]}
+
+
+@pytest.mark.parametrize("d", [0.0017, -0.0017])
+def test_zero_d_both_signs(d):
+    found = step_fit.zero_figures(*zero_record(d, noise=BENCH_RESIDUAL))
+    assert found["zero_d_se"] < 1e-4
+    assert found["zero_d"] == pytest.approx(d, abs=3 * found["zero_d_se"])
+    assert found["zero_d_halves"] < 4e-4
+    assert found["zero_rms_ratio"] < 1.5
+    assert found["zero_rms_fs"] == pytest.approx(BENCH_RESIDUAL, rel=0.2)
+
+
+def test_zero_d_exact_without_noise():
+    found = step_fit.zero_figures(*zero_record(0.0017))
+    assert found["zero_d"] == pytest.approx(0.0017, abs=1e-7)
+    assert found["zero_rms_fs"] < 1e-9
+
+
+def test_zero_reads_the_recharge_cubic():
+    found = step_fit.zero_figures(*zero_record(0.0017, noise=BENCH_RESIDUAL, cubic=-0.04))
+    assert found["zero_cubic"] == pytest.approx(-0.04, abs=0.01)
+    assert found["zero_d"] == pytest.approx(0.0017, abs=3 * found["zero_d_se"])
+    assert found["zero_d_halves"] < 4e-4
+
+
+def test_zero_term_the_fit_lacks_shows():
+    found = step_fit.zero_figures(*zero_record(0.0017, noise=BENCH_RESIDUAL, leak=0.01))
+    assert found["zero_d_halves"] > 4e-4 or found["zero_rms_ratio"] > 1.5
+
+
+def test_zero_through_the_record(tmp_path):
+    path = tmp_path / "int2.dat"
+    values = dict(COEFFICIENTS, b1=1.0 - 0.0017)
+    write_record(path, int2_signals(values, clocks=120), INT2_NAMES)
+    found = step_fit.int2_figures(step_fit.read_record(path), T0, PERIOD, 4, 118, VDD)
+    assert found["zero_d"] == pytest.approx(0.0017, abs=1e-6)
+    assert found["b1"] == pytest.approx(1.0 - 0.0017, abs=1e-6)
+
+
+def test_zero_short_record_fails():
+    w, drive = zero_record(0.0017, clocks=30)
+    with pytest.raises(step_fit.RecordError):
+        step_fit.zero_figures(w, drive)
+
+
+def test_zero_non_finite_record_fails():
+    w, drive = zero_record(0.0017)
+    w[50] = np.nan
+    with pytest.raises(step_fit.RecordError):
+        step_fit.zero_figures(w, drive)
+
+
+# ------------------------------------------------------------------------
 # inputs that must fail
 # ------------------------------------------------------------------------
 def test_missing_column_fails(tmp_path):

@@ -189,3 +189,51 @@ With the self-tests mended (section 23) and the register (section 24), T was sti
 
 The comparator reproducer was run first at trtol 14, with zero and -10 mV inputs at the four corners: all eight runs ended, with Q low at every strobe at -10 mV, as at the default tolerances. At chgtol 3e-13, by contrast, the reproducer at -2 mV and -10 mV had given Q high at ss_105C_1v08, the wrong decision, so that tolerance is also inaccurate and not only fragile. The sign-off configuration then set trtol=14 with xtrtol=14, so that the self-tests follow it, and a whole sign-off run on eight cores ended every whole-modulator run. At tt_27C_1v20 mod_dc gave a density of 0.624921 against 0.624920 at trtol 7, with 165,166 accepted timepoints and 846,271 Newton iterations in 20.0 CPU minutes among eight runs in parallel. Every run of the 18 took 18.7 to 20.9 CPU minutes, and the whole sign-off run took 64 minutes on eight cores (`make check`, 2026-12-24).
 
+
+## 26. The int2 step record did not follow the int2 equation
+
+A whole-record fit of the linear int2 equation (section 29 has the fit) to the int2 step records of the run-time design gave d = B2 - B1 of -0.0011 over clocks 20 to 80 at tt_27C_1v20, but +0.0017 over clocks 20 to 50 and +0.0001 over clocks 50 to 80, and the whole window's residual (4.0e-4 of full scale) was four times either half's (int2_step, four corners, schematic). The same held at every corner. The equation missed three effects, found one after the other from the records and the waveforms.
+
+The first was the bench. v1 and x were continuous sines, and the fit read them at 0.48 of the clock while the A1 and C0 capacitors take them when P1E falls, a few nanoseconds later and at a time that moves with the corner. Cosine terms of the two stimulus frequencies took the tt_27C_1v20 residual from 2.8e-4 to 0.9e-4. Fix: the bench holds v1 and x for each clock and changes them halfway through P2, while A1 and C0 are shorted. x is now at -6 dBFS (0.5 of full scale) and v1 at 0.15, so w spreads to 0.39 of full scale as in the modulator. The held stimulus costs nothing in run time: a 30-clock cut gave 21,972 accepted timepoints and 109,858 Newton iterations against 21,987 and 110,258 with the sines (`.option acct`, tt_27C_1v20).
+
+The second was the banks' recharge in P1. Each P1 joins the emptied B1 bank and one B2 bank, 24 pF a side, to ota2's output, which dips by 80 to 90% of w within 15 ns and climbs back over the rest of P1. At ss_105C_1v08 w still moved by 1.4e-3 of full scale between 0.42 of the clock, where the fit read it, and the end of P1, where the banks take it. The shortfall grows faster than w, so the banks take s = q + c q^3 of the settled value q. Fix: the fit reads w just before P1E falls and carries c (about -0.05 at ss_105C_1v08 and under 0.01 elsewhere). ota2's gain at the edge of the swing, which also fell with w at that corner, was mended in the amplifier (section 27).
+
+The third was a weight of the bit two clocks back, -2.2e-4 of full scale at tt_27C_1v20 and -4.0e-4 at ff_m40C_1v32, which took the one-clock residual from 1.8e-4 to 0.6e-4 and from 3.0e-4 to 0.4e-4 at those corners. No circuit path for it was isolated. The fit takes it as a drive, so that d does not bend to absorb it.
+
+The attempts below were judged on the rows of section 29 (int2_step, four corners, schematic).
+
+| attempt | halves apart, tt / ss_105C / ss_m40C / ff | whole residual over a half's, tt / ss_105C / ss_m40C / ff |
+|---|---|---|
+| sines, clocks 10 to 80, w as the banks take it, recharge cubic | 0.00000 / 0.00055 / 0.00098 / 0.00053 | 4.35 / 10.3 / 2.59 / 2.99 |
+| held stimulus at -6 dBFS, clocks 20 to 200, w as the banks take it, recharge cubic | 0.00054 / 0.00030 / 0.00002 / 0.00115 | 1.13 / 2.70 / 1.40 / 1.22 |
+| the same with the bit two clocks back as a drive | 0.00027 / 0.00032 / 0.00005 / 0.00052 | 1.22 / 3.02 / 1.43 / 1.17 |
+| the same, with ota2 mended, B4 at 1.2 pF and the B1 bank resized (section 29) | 0.00011 / 0.00000 / 0.00052 / 0.00009 | 1.19 / 2.25 / 1.51 / 1.13 |
+
+Within the record, d still drifts with the window: four windows of 60 clocks at tt_27C_1v20 gave -0.0001 to +0.0006. At ss_m40C_1v08 the one-clock residual stays at 3.5e-4 with every term tried, and the B1 bank's plate lags w by about 6e-4 of full scale at the end of P1, because its 50 um transmission gates run with both devices near threshold there (1.4 kohm a gate against 0.1 kohm at tt_27C_1v20, ota2_ac operating point). Wider bank switches are the next step there.
+
+## 27. ota2 lost its gain at the edge of the swing at ss_105C_1v08
+
+ota2's incremental DC gain over +/-0.3 V of differential output, which the ota2_ac bench now measures with four extra instances held at -0.3, -0.15, +0.15 and +0.3 V, was 81.6 dB at tt_27C_1v20 but 61.4 dB at ss_105C_1v08, against 66 dB. At +0.3 V the high output sat at 0.757 V, which left 0.32 V at 1.08 V for the PMOS cascode and its top source, and the pair needed about 0.38 V, so the cascode XM7 ran in triode (VDS 0.100 V, VDSAT 0.166 V). With the CMFB closed, the differential gain follows the weaker side's output impedance.
+
+Fix: every PMOS device mirrored from IBIAS is three times wider at the same length, so the top sources run near weak inversion (VDSAT 0.17 V in place of 0.21 V) at unchanged currents. The cascode bias diode XMB6 is wider, so the freed headroom goes to the cascodes, which are 80 um wide in place of 58 um. The gain over the swing is now 70.7 dB at ss_105C_1v08 and 81.9 to 86.9 dB elsewhere (ota2_ac, four corners, schematic).
+
+Two failures followed. The tail, drawn in 18 um fingers against a 12 um reference, mirrored 106 uA in place of 120 uA, so it is now drawn in 12 um fingers and gives 119.7 uA. The sinks then carried 1.6 uA more, the output common mode moved to 7.9 mV from VCM at ss_105C_1v08, and the CMFB's replica sink was trimmed from 8.25 um to 8.1 um, which gives +6.1 mV there and -6.5 mV at ss_m40C_1v08. ota2 draws 205.8 uW at tt_27C_1v20, against 201.6 uW, because its tail no longer mirrors 3% short.
+
+## 28. B4's trim followed the fit
+
+B4 was drawn 3% over its 1.2 pF ratio because the one-clock fit read it 2 to 4% low (section 21). With the held stimulus the same capacitor read 0.1014 to 0.1027, and 0.1023 to 0.1030 with the bit two clocks back in the fit, close to the row's 0.103 (int2_step, four corners, schematic). Which of the two changes removed the low reading was not isolated. Fix: B4 is 1.2 pF again.
+
+## 29. The B1 bank places the zero pair
+
+The double integrator's zeros are the roots of z^2 - (1 + B1) z + B2, so they rest on d = B2 - B1, and the SNDR is best with d near 0.0017 (zero pair near 18.5 kHz). step_fit measures d by running the int2 equation of section 26 from two fitted starting states over clocks 20 to 200, driven only by the recorded v1, x and bits, and fitting every parameter to every sample of w by Gauss-Newton. The same fit over each half of the record gives zero_d_first and zero_d_second, and d counts where they agree within 4e-4 and the whole residual is at most 1.5 times the smaller half's.
+
+The run-time design gave d of 0.0001 to 0.0006 over the four corners with the fit of section 26. Each side's B1 bank was then made 17.4 fF smaller by drawing one of its four units 0.26 um narrower (cap_cmim's area and perimeter terms, 67.1 fF a micrometre of width), which lowers B1 by 0.145%. With B4 back at 1.2 pF (section 28) and ota2 mended (section 27), int2_step gives the figures below (four corners, schematic). ota2's gain adds about 2.5/A to d, 0.0004 at ss_105C_1v08 against 0.0002 at tt_27C_1v20.
+
+| corner | d | standard error | first half | second half | whole residual over a half's | recharge cubic |
+|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 0.00168 | 0.000013 | 0.00178 | 0.00168 | 1.19 | -0.008 |
+| ss_105C_1v08 | 0.00179 | 0.000010 | 0.00155 | 0.00155 | 2.25 | -0.054 |
+| ss_m40C_1v08 | 0.00140 | 0.000012 | 0.00141 | 0.00089 | 1.51 | -0.010 |
+| ff_m40C_1v32 | 0.00155 | 0.000011 | 0.00145 | 0.00136 | 1.13 | -0.007 |
+
+d lies between 0.0014 and 0.0018 at every corner, inside the 0.0008 to 0.0026 of the zero-pair row. At ss_105C_1v08 the whole record's residual is still 2.25 times a half's, and at ss_m40C_1v08 the halves lie 0.00052 apart with a ratio of 1.51, so d is not yet established at those two corners and both rows stand in signoff/pending. ota2's redesign also brought int2's P2 residual at ss_105C_1v08 from 1.14% to 0.93%.
