@@ -53,7 +53,7 @@ T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the conf
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. All come from one sign-off run of signoff/semvoicemod.toml on eight cores (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time). Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The ota2 and int2 rows come from `signoff sim` runs of ota2_ac and int2_step at the four corners after the zero pair was placed (2026-12-24). The whole-modulator rows and the other blocks' rows come from the sign-off run before that change, which moved the B1 bank, B4 and ota2, and have not been rerun here. All come from one sign-off run of signoff/semvoicemod.toml on eight cores (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time). Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
@@ -70,16 +70,18 @@ Every figure below comes from schematic transistors with estimated wire loads; n
 | ota1 power | 65.0 uW at tt_27C_1v20 | 70 uW | ota1_ac |
 | ota2 phase margin, lower of P1 and P2 | 101.8 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
 | ota2 common-mode phase margin | 89.8 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
-| ota2 DC gain | 75.3 dB at ss_105C_1v08 | at least 60 dB | ota2_ac, four corners |
+| ota2 DC gain at 0 V, lowest over +/-0.3 V of output | 77.1 dB, 70.7 dB at ss_105C_1v08 | at least 66 dB over the swing | ota2_ac, four corners |
 | ota2 P2 and P1 settling, single-pole estimates with the bench's ideal capacitors | 0.36% and 0.08% at ss_105C_1v08 | 1.5% and 1% | ota2_ac, four corners |
-| ota2 power | 201.6 uW at tt_27C_1v20 | 215 uW | ota2_ac |
+| ota2 power | 205.8 uW at tt_27C_1v20 | 215 uW | ota2_ac |
 | int1 A0 and B0 | 0.0996 and 0.0996 at every corner | 0.1 within 2% | int1_step, four corners |
 | int1 third-order term and the HD3 it implies at -6 dBFS | 1.1e-4, -83.2 dB at tt_27C_1v20 (-91.6 dB at ff_m40C_1v32) | | int1_step, four corners |
 | int1 lowest virtual ground and bottom plate | +0.012 V and +0.010 V at ss_105C_1v08 | at least -0.1 V | int1_step, four corners |
 | int2 B1, B2 | 0.9940 to 1.0110, 0.9937 to 1.0128 | 1 within 3% | int2_step, four corners |
 | int2 A1, C0 | 0.1475, 0.0981 at ss_105C_1v08 (lowest) | 0.15, 0.1 within 3% | int2_step, four corners |
-| int2 B3, B4 | 0.1481 to 0.1522, 0.1010 to 0.1021 | 0.15, 0.1 within 3% | int2_step, four corners |
-| int2 residual at the end of P2, bank recharge residual in P1 | 1.14%, 0.32% at ss_105C_1v08 | 1.5%, 1% | int2_step, four corners |
+| int2 B3, B4 | 0.1484 to 0.1502, 0.0995 to 0.0998 | 0.15, 0.1 within 3% | int2_step, four corners |
+| int2 zero pair d = B2 - B1, whole-record fit | 0.00168, 0.00179, 0.00140 and 0.00155 at tt_27C_1v20, ss_105C_1v08, ss_m40C_1v08 and ff_m40C_1v32, standard error at most 0.000013 | 0.0008 to 0.0026 | int2_step, four corners |
+| int2 record against its equation, halves apart and whole residual over a half's | at most 0.00011 and 1.19 at tt_27C_1v20 and ff_m40C_1v32, 0.00000 and 2.25 at ss_105C_1v08, 0.00052 and 1.51 at ss_m40C_1v08 (both listed in signoff/pending) | 0.0004 and 1.5 | int2_step, four corners |
+| int2 residual at the end of P2, bank recharge residual in P1 | 0.93%, 0.26% at ss_105C_1v08 | 1.5%, 1% | int2_step, four corners |
 | int2 lowest virtual ground and bottom plate | +0.060 V at ss_m40C_1v08 and +0.162 V at ff_m40C_1v32 | at least -0.1 V | int2_step, four corners |
 | comparator decision time at 1 mV, register as load | 1.51 ns at ss_m40C_1v08 | within 100 ns | comparator, four corners |
 | non-overlap of P1 and P2 | 3.79 ns at ff_m40C_1v32, 8.57 ns at ss_105C_1v08 | 3 to 10 ns | clockgen, four corners |
