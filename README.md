@@ -68,10 +68,10 @@ Every figure below comes from schematic transistors with estimated wire loads; n
 | ota1 output common-mode error | -5.1 to +1.6 mV | within 10 mV | ota1_ac, four corners |
 | ota1 input noise, 20 Hz to 24 kHz (estimate from .noise) | 12.2 uV rms at ss_105C_1v08 | below 13 uV | ota1_ac, four corners |
 | ota1 power | 65.0 uW at tt_27C_1v20 | 70 uW | ota1_ac |
-| ota2 phase margin, lower of P1 and P2 | 101.8 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
-| ota2 common-mode phase margin | 89.8 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
+| ota2 phase margin, lower of P1 and P2 | 101.9 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
+| ota2 common-mode phase margin | 90.5 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
 | ota2 DC gain at 0 V, lowest over +/-0.3 V of output | 77.1 dB, 70.7 dB at ss_105C_1v08 | at least 66 dB over the swing | ota2_ac, four corners |
-| ota2 P2 and P1 settling, single-pole estimates with the bench's ideal capacitors | 0.36% and 0.08% at ss_105C_1v08 | 1.5% and 1% | ota2_ac, four corners |
+| ota2 P2 and P1 settling, single-pole estimates with the bench's ideal capacitors | 0.32% and 0.07% at ss_105C_1v08 | 1.5% and 1% | ota2_ac, four corners |
 | ota2 power | 205.8 uW at tt_27C_1v20 | 215 uW | ota2_ac |
 | int1 A0 and B0 | 0.0996 and 0.0996 at every corner | 0.1 within 2% | int1_step, four corners |
 | int1 third-order term and the HD3 it implies at -6 dBFS | 1.1e-4, -83.2 dB at tt_27C_1v20 (-91.6 dB at ff_m40C_1v32) | | int1_step, four corners |
