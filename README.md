@@ -53,7 +53,7 @@ T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the conf
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The ota2 and int2 rows come from `signoff sim` runs of ota2_ac and int2_step at the four corners after the zero pair was placed (2026-12-24). The density, power and self-test rows come from a fresh-clone `.ci/run` after that change (2026-12-24, SIGNOFF OPEN in 86 minutes, with only the unbuilt model, agreement and flow rows and the two zero-pair fit rows of signoff/pending failing). The lowest virtual ground and the other blocks' rows come from the sign-off run before the change and were not read again. All come from one sign-off run of signoff/semvoicemod.toml on eight cores (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time). Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The ota2 and int2 rows come from `signoff sim` runs of ota2_ac and int2_step at the four corners after the zero pair was placed (2026-12-24). The density, power and self-test rows come from a fresh-clone `.ci/run` after that change (2026-12-24, SIGNOFF OPEN in 86 minutes, with only the unbuilt model, agreement and flow rows and the two zero-pair fit rows of signoff/pending failing). The lowest virtual ground while running and the rows of ota1, int1, the comparator, the clock generator, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
@@ -76,13 +76,13 @@ Every figure below comes from schematic transistors with estimated wire loads; n
 | int1 A0 and B0 | 0.0996 and 0.0996 at every corner | 0.1 within 2% | int1_step, four corners |
 | int1 third-order term and the HD3 it implies at -6 dBFS | 1.1e-4, -83.2 dB at tt_27C_1v20 (-91.6 dB at ff_m40C_1v32) | | int1_step, four corners |
 | int1 lowest virtual ground and bottom plate | +0.012 V and +0.010 V at ss_105C_1v08 | at least -0.1 V | int1_step, four corners |
-| int2 B1, B2 | 0.9940 to 1.0110, 0.9937 to 1.0128 | 1 within 3% | int2_step, four corners |
-| int2 A1, C0 | 0.1475, 0.0981 at ss_105C_1v08 (lowest) | 0.15, 0.1 within 3% | int2_step, four corners |
+| int2 B1, B2 | 0.9920 to 1.0017, 0.9917 to 1.0030 | 1 within 3% | int2_step, four corners |
+| int2 A1, C0 | 0.1484, 0.0991 at ss_105C_1v08 (lowest) | 0.15, 0.1 within 3% | int2_step, four corners |
 | int2 B3, B4 | 0.1484 to 0.1502, 0.0995 to 0.0998 | 0.15, 0.1 within 3% | int2_step, four corners |
 | int2 zero pair d = B2 - B1, whole-record fit | 0.00168, 0.00179, 0.00140 and 0.00155 at tt_27C_1v20, ss_105C_1v08, ss_m40C_1v08 and ff_m40C_1v32, standard error at most 0.000013 | 0.0008 to 0.0026 | int2_step, four corners |
 | int2 record against its equation, halves apart and whole residual over a half's | at most 0.00011 and 1.19 at tt_27C_1v20 and ff_m40C_1v32, 0.00000 and 2.25 at ss_105C_1v08, 0.00052 and 1.51 at ss_m40C_1v08 (both listed in signoff/pending) | 0.0004 and 1.5 | int2_step, four corners |
 | int2 residual at the end of P2, bank recharge residual in P1 | 0.93%, 0.26% at ss_105C_1v08 | 1.5%, 1% | int2_step, four corners |
-| int2 lowest virtual ground and bottom plate | +0.060 V at ss_m40C_1v08 and +0.162 V at ff_m40C_1v32 | at least -0.1 V | int2_step, four corners |
+| int2 lowest virtual ground and bottom plate | +0.059 V at ss_m40C_1v08 and +0.153 V at ff_m40C_1v32 | at least -0.1 V | int2_step, four corners |
 | comparator decision time at 1 mV, register as load | 1.51 ns at ss_m40C_1v08 | within 100 ns | comparator, four corners |
 | non-overlap of P1 and P2 | 3.79 ns at ff_m40C_1v32, 8.57 ns at ss_105C_1v08 | 3 to 10 ns | clockgen, four corners |
 | early phase lead, falling and rising | 1.56 ns and 1.43 ns at ff_m40C_1v32 | at least 1 ns | clockgen, four corners |
