@@ -19,9 +19,11 @@ R2       rst_src   rst_n  1k
 XDUT     clk  rst_n  p1  p1n  p1e  p2  p2n  p2e  p1a  p1an  p1b  p1bn
 +        p2a  p2an  p2b  p2bn  vdd  0  clockgen
 
-* phase 1 and complement, 0.6 pF
-XC1      p1        0  cap_cmim  w=20u    l=20u
-XC2      p1n       0  cap_cmim  w=20u    l=20u
+* phase 1 and complement, 0.7 pF
+* The B1 bank's 100 um P1 gates take about 0.1 pF a phase more than the
+* 50 um gates did (48 fF of gate charge a volt for each 50 um device).
+XC1      p1        0  cap_cmim  w=21.6u  l=21.6u
+XC2      p1n       0  cap_cmim  w=21.6u  l=21.6u
 
 * phase 2 and complement, 0.4 pF
 XC3      p2        0  cap_cmim  w=16.3u  l=16.3u
@@ -31,11 +33,12 @@ XC4      p2n       0  cap_cmim  w=16.3u  l=16.3u
 XC5      p1e       0  cap_cmim  w=11.5u  l=11.5u
 XC6      p2e       0  cap_cmim  w=11.5u  l=11.5u
 
-* bank phases and complements, 0.3 pF
-XC7      p1a       0  cap_cmim  w=14.1u  l=14.1u
-XC8      p1an      0  cap_cmim  w=14.1u  l=14.1u
-XC9      p1b       0  cap_cmim  w=14.1u  l=14.1u
-XC10     p1bn      0  cap_cmim  w=14.1u  l=14.1u
+* bank phases and complements, 0.4 pF for the 100 um P1 gates, 0.3 pF for
+* the 50 um P2 shorts
+XC7      p1a       0  cap_cmim  w=16.3u  l=16.3u
+XC8      p1an      0  cap_cmim  w=16.3u  l=16.3u
+XC9      p1b       0  cap_cmim  w=16.3u  l=16.3u
+XC10     p1bn      0  cap_cmim  w=16.3u  l=16.3u
 XC11     p2a       0  cap_cmim  w=14.1u  l=14.1u
 XC12     p2an      0  cap_cmim  w=14.1u  l=14.1u
 XC13     p2b       0  cap_cmim  w=14.1u  l=14.1u

@@ -67,7 +67,7 @@ RSN    sen  sgn  20k
 * Differential loop, P1 network
 * ------------------------------------------------------------------------
 * Ci2 12 pF, summing node 0.25 pF beside the OTA's own 150 fF, output
-* drives the B1 bank and one B2 bank (12 pF each) through 50 um
+* drives the B1 bank and one B2 bank (12 pF each) through 100 um
 * transmission gates. Their bottom plates share one node, held at VREFN
 * through 100 ohm for the bottom-plate switch.
 XD1    a1n  a1p  o1p  o1n  vcm  d1ib  ph1  ph0  ph0  ph1  vdda  0  ota2
@@ -78,14 +78,14 @@ C1IP   n1p  o1p  12p
 C1IN   n1n  o1n  12p
 C1GP   n1p  0    0.25p
 C1GN   n1n  0    0.25p
-X1BPN  o1p  ph1  b1p  0     sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
-X1BPP  o1p  ph0  b1p  vdda  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
-X1BNN  o1n  ph1  b1n  0     sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
-X1BNP  o1n  ph0  b1n  vdda  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
-X1CPN  o1p  ph1  c1p  0     sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
-X1CPP  o1p  ph0  c1p  vdda  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
-X1CNN  o1n  ph1  c1n  0     sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
-X1CNP  o1n  ph0  c1n  vdda  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=67u  ps=84u
+X1BPN  o1p  ph1  b1p  0     sg13_lv_nmos  w=100u l=0.13u  ng=20  ad=17p   as=18.7p  pd=106.8u  ps=117.48u
+X1BPP  o1p  ph0  b1p  vdda  sg13_lv_pmos  w=100u l=0.13u  ng=20  ad=17p   as=18.7p  pd=106.8u  ps=117.48u
+X1BNN  o1n  ph1  b1n  0     sg13_lv_nmos  w=100u l=0.13u  ng=20  ad=17p   as=18.7p  pd=106.8u  ps=117.48u
+X1BNP  o1n  ph0  b1n  vdda  sg13_lv_pmos  w=100u l=0.13u  ng=20  ad=17p   as=18.7p  pd=106.8u  ps=117.48u
+X1CPN  o1p  ph1  c1p  0     sg13_lv_nmos  w=100u l=0.13u  ng=20  ad=17p   as=18.7p  pd=106.8u  ps=117.48u
+X1CPP  o1p  ph0  c1p  vdda  sg13_lv_pmos  w=100u l=0.13u  ng=20  ad=17p   as=18.7p  pd=106.8u  ps=117.48u
+X1CNN  o1n  ph1  c1n  0     sg13_lv_nmos  w=100u l=0.13u  ng=20  ad=17p   as=18.7p  pd=106.8u  ps=117.48u
+X1CNP  o1n  ph0  c1n  vdda  sg13_lv_pmos  w=100u l=0.13u  ng=20  ad=17p   as=18.7p  pd=106.8u  ps=117.48u
 C1BP   b1p  r1p  12p
 C1BN   b1n  r1n  12p
 C1CP   c1p  r1p  12p

@@ -213,6 +213,12 @@ def zero_fit(w, drive):
         else:
             damping *= 10
             if damping > 1e6:
+                # No step lowers the cost. That is a minimum only if the
+                # undamped Gauss-Newton step promises no more than rounding
+                # (a noiseless record ends with a cost near 1e-28).
+                full = np.linalg.lstsq(ds, w - s, rcond=None)[0]
+                if full @ (ds.T @ (w - s)) > 1e-9 * cost + 1e-20 * np.sum(w ** 2):
+                    raise RecordError("the trajectory fit stalled away from a minimum")
                 break
     else:
         raise RecordError("the trajectory fit did not converge")

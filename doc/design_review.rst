@@ -232,9 +232,9 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
        d = -0.001.
      - serious
      - One unit of each side's B1 bank is 0.26 um narrower (17.4 fF of
-       area and perimeter), which raised the measured d by about 0.0015 to
-       between 0.0014 and 0.0018 at the four corners (design notes,
-       section 29).
+       area and perimeter), which raised the measured d by about 0.0015.
+       With the banks' P1 gates at 100 um, d lies between 0.00156 and
+       0.00165 at the four corners (design notes, sections 29 and 30).
      - Own row ``int2_zero`` (``int2_step.zero_d`` from 0.0008 to 0.0026)
        at every corner. The mismatch samples come with the corners work,
        and the model that takes d is not built yet.
@@ -261,8 +261,8 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
    * - 27
      - The budget's quantisation line ignored settling.
      - moderate
-     - Corrected in the plan. int2 leaves 0.93% of each P2 step at
-       ss_105C_1v08 since ota2's redesign.
+     - Corrected in the plan. int2 leaves 1.01% of each P2 step at
+       ss_105C_1v08 since ota2's redesign and the banks' wider P1 gates.
      - Own row ``int2_settle_p2``; the model's SNDR with the measured
        residual is not built yet.
    * - 28
@@ -281,13 +281,15 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
        value by a share that grows with the swing, so the fit reads w at
        that instant and carries a cubic term for it. A weight on the bit
        two clocks back, whose path was not isolated, is a drive of the
-       equation. At ss_105C_1v08 and ss_m40C_1v08 the record still departs
-       from the equation.
+       equation. The banks' P1 gates, near threshold at ss_m40C_1v08, are
+       twice as wide (section 30), and the halves now agree within 0.00016
+       at every corner. At ss_105C_1v08 the whole residual is still 1.57
+       times a half's, where the banks' recharge slews.
      - Own rows ``int2_zero_halves`` (halves within 4e-4) and
        ``int2_zero_fit`` (whole residual at most 1.5 times a half's) at
        every corner. A unit test shows a record with a cubic leak, a term
-       the fit lacks, failing them. The corners that miss stand in
-       ``signoff/pending``.
+       the fit lacks, failing them. ``int2_zero_fit`` at ss_105C_1v08
+       stands in ``signoff/pending``.
 
 A check made while the plan was fixed, rather than by a reviewer, found
 that a minimum sg13_lv NMOS has a threshold of 0.51 V at ss and -40 C. Each

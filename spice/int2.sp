@@ -74,10 +74,15 @@ XCC0N  BN  LC0N  cap_cmim  w=28.25u  l=28.25u
 * ------------------------------------------------------------------------
 * One unit a side is 0.26 um narrower, 17.4 fF of area and perimeter, so
 * that B1 sits about 0.15% under B2 and the zero pair lies near 18.5 kHz.
-XSB1PN  WP    P1   LB1P  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
-XSB1PP  WP    P1N  LB1P  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
-XSB1NN  WN    P1   LB1N  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
-XSB1NP  WN    P1N  LB1N  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+* The P1 gates of every bank are 100 um: at ss_m40C_1v08 both devices run
+* near threshold at w's common mode, and 50 um gates left the plates
+* 6e-4 of full scale behind w when P1 ended. The P2 shorts stay at 50 um:
+* widened as well, they left the step record further from its equation
+* at ss_105C_1v08 and ss_m40C_1v08.
+XSB1PN  WP    P1   LB1P  VSS  sg13_lv_nmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
+XSB1PP  WP    P1N  LB1P  VDD  sg13_lv_pmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
+XSB1NN  WN    P1   LB1N  VSS  sg13_lv_nmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
+XSB1NP  WN    P1N  LB1N  VDD  sg13_lv_pmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
 XSB1SN  LB1P  P2   LB1N  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
 XSB1SP  LB1P  P2N  LB1N  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
 XCB1P1  BP  LB1P  cap_cmim  w=44.68u  l=44.68u
@@ -92,10 +97,11 @@ XCB1N4  BN  LB1N  cap_cmim  w=44.42u  l=44.68u
 * ------------------------------------------------------------------------
 * B2 bank a, 12 pF, samples -w on even P1, transfers on odd P2
 * ------------------------------------------------------------------------
-XSB2APN  WN     P1A   LB2AP  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
-XSB2APP  WN     P1AN  LB2AP  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
-XSB2ANN  WP     P1A   LB2AN  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
-XSB2ANP  WP     P1AN  LB2AN  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+* P1A gates 100 um, as the B1 bank's
+XSB2APN  WN     P1A   LB2AP  VSS  sg13_lv_nmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
+XSB2APP  WN     P1AN  LB2AP  VDD  sg13_lv_pmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
+XSB2ANN  WP     P1A   LB2AN  VSS  sg13_lv_nmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
+XSB2ANP  WP     P1AN  LB2AN  VDD  sg13_lv_pmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
 XSB2ASN  LB2AP  P2B   LB2AN  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
 XSB2ASP  LB2AP  P2BN  LB2AN  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
 XC2AP1  BP  LB2AP  cap_cmim  w=44.68u  l=44.68u
@@ -110,10 +116,10 @@ XC2AN4  BN  LB2AN  cap_cmim  w=44.68u  l=44.68u
 * ------------------------------------------------------------------------
 * B2 bank b, 12 pF, samples -w on odd P1, transfers on even P2
 * ------------------------------------------------------------------------
-XSB2BPN  WN     P1B   LB2BP  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
-XSB2BPP  WN     P1BN  LB2BP  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
-XSB2BNN  WP     P1B   LB2BN  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
-XSB2BNP  WP     P1BN  LB2BN  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
+XSB2BPN  WN     P1B   LB2BP  VSS  sg13_lv_nmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
+XSB2BPP  WN     P1BN  LB2BP  VDD  sg13_lv_pmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
+XSB2BNN  WP     P1B   LB2BN  VSS  sg13_lv_nmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
+XSB2BNP  WP     P1BN  LB2BN  VDD  sg13_lv_pmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
 XSB2BSN  LB2BP  P2A   LB2BN  VSS  sg13_lv_nmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
 XSB2BSP  LB2BP  P2AN  LB2BN  VDD  sg13_lv_pmos  w=50u  l=0.13u  ng=10  ad=8.5p  as=10.2p  pd=53.4u  ps=64.08u
 XC2BP1  BP  LB2BP  cap_cmim  w=44.68u  l=44.68u

@@ -315,3 +315,20 @@ def test_deck_timing_keeps_no_stale_value(tmp_path):
     deck.write_text("title\n.param per=354.31n\n.param t0=6u\n.param t0={unknown*2}\n")
     with pytest.raises(step_fit.RecordError):
         step_fit.deck_timing(deck)
+
+
+def test_zero_fit_that_stalls_fails(monkeypatch):
+    # every trial step gives a non-finite record, so no step lowers the cost
+    # from the one-clock start, which is not the trajectory's minimum
+    w, drive = zero_record(0.0017, noise=BENCH_RESIDUAL)
+    original = step_fit.zero_run
+    calls = []
+
+    def stalled(parameters, columns):
+        s, ds = original(parameters, columns)
+        calls.append(1)
+        return (s, ds) if len(calls) == 1 else (s * np.nan, ds)
+
+    monkeypatch.setattr(step_fit, "zero_run", stalled)
+    with pytest.raises(step_fit.RecordError, match="stalled"):
+        step_fit.zero_fit(w, drive)

@@ -53,7 +53,7 @@ T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the conf
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The ota2 and int2 rows come from `signoff sim` runs of ota2_ac and int2_step at the four corners after the zero pair was placed (2026-12-24). The density, power and self-test rows come from a fresh-clone `.ci/run` after that change (2026-12-24, SIGNOFF OPEN in 86 minutes, with only the unbuilt model, agreement and flow rows and the two zero-pair fit rows of signoff/pending failing). The lowest virtual ground while running and the rows of ota1, int1, the comparator, the clock generator, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The density, power and self-test rows come from a fresh-clone `.ci/run` after the zero pair was placed and before the gates were widened (2026-12-24, SIGNOFF OPEN in 86 minutes, with only the unbuilt model, agreement and flow rows and the two zero-pair fit rows of signoff/pending failing). The lowest virtual ground while running and the rows of ota1, int1, the comparator, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
@@ -71,23 +71,23 @@ Every figure below comes from schematic transistors with estimated wire loads; n
 | ota2 phase margin, lower of P1 and P2 | 101.9 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
 | ota2 common-mode phase margin | 90.5 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
 | ota2 DC gain at 0 V, lowest over +/-0.3 V of output | 77.1 dB, 70.7 dB at ss_105C_1v08 | at least 66 dB over the swing | ota2_ac, four corners |
-| ota2 P2 and P1 settling, single-pole estimates with the bench's ideal capacitors | 0.32% and 0.07% at ss_105C_1v08 | 1.5% and 1% | ota2_ac, four corners |
+| ota2 P2 and P1 settling, single-pole estimates with the bench's ideal capacitors | 0.32% and 0.09% at ss_105C_1v08 | 1.5% and 1% | ota2_ac, four corners |
 | ota2 power | 205.8 uW at tt_27C_1v20 | 215 uW | ota2_ac |
 | int1 A0 and B0 | 0.0996 and 0.0996 at every corner | 0.1 within 2% | int1_step, four corners |
 | int1 third-order term and the HD3 it implies at -6 dBFS | 1.1e-4, -83.2 dB at tt_27C_1v20 (-91.6 dB at ff_m40C_1v32) | | int1_step, four corners |
 | int1 lowest virtual ground and bottom plate | +0.012 V and +0.010 V at ss_105C_1v08 | at least -0.1 V | int1_step, four corners |
-| int2 B1, B2 | 0.9920 to 1.0017, 0.9917 to 1.0030 | 1 within 3% | int2_step, four corners |
+| int2 B1, B2 | 0.9945 to 1.0064, 0.9944 to 1.0077 | 1 within 3% | int2_step, four corners |
 | int2 A1, C0 | 0.1484, 0.0991 at ss_105C_1v08 (lowest) | 0.15, 0.1 within 3% | int2_step, four corners |
-| int2 B3, B4 | 0.1484 to 0.1502, 0.0995 to 0.0998 | 0.15, 0.1 within 3% | int2_step, four corners |
-| int2 zero pair d = B2 - B1, whole-record fit | 0.00168, 0.00179, 0.00140 and 0.00155 at tt_27C_1v20, ss_105C_1v08, ss_m40C_1v08 and ff_m40C_1v32, standard error at most 0.000013 | 0.0008 to 0.0026 | int2_step, four corners |
-| int2 record against its equation, halves apart and whole residual over a half's | at most 0.00011 and 1.19 at tt_27C_1v20 and ff_m40C_1v32, 0.00000 and 2.25 at ss_105C_1v08, 0.00052 and 1.51 at ss_m40C_1v08 (both listed in signoff/pending) | 0.0004 and 1.5 | int2_step, four corners |
-| int2 residual at the end of P2, bank recharge residual in P1 | 0.93%, 0.26% at ss_105C_1v08 | 1.5%, 1% | int2_step, four corners |
-| int2 lowest virtual ground and bottom plate | +0.059 V at ss_m40C_1v08 and +0.153 V at ff_m40C_1v32 | at least -0.1 V | int2_step, four corners |
+| int2 B3, B4 | 0.1485 to 0.1503, 0.0994 to 0.0999 | 0.15, 0.1 within 3% | int2_step, four corners |
+| int2 zero pair d = B2 - B1, whole-record fit | 0.00160, 0.00165, 0.00156 and 0.00158 at tt_27C_1v20, ss_105C_1v08, ss_m40C_1v08 and ff_m40C_1v32, standard error at most 0.000028 | 0.0008 to 0.0026 | int2_step, four corners |
+| int2 record against its equation, halves apart and whole residual over a half's | at most 0.00016 at every corner; 1.21, 1.57, 1.32 and 1.12 at tt_27C_1v20, ss_105C_1v08, ss_m40C_1v08 and ff_m40C_1v32 (ss_105C_1v08 listed in signoff/pending) | 0.0004 and 1.5 | int2_step, four corners |
+| int2 residual at the end of P2, bank recharge residual in P1 | 1.01%, 0.17% at ss_105C_1v08 | 1.5%, 1% | int2_step, four corners |
+| int2 lowest virtual ground and bottom plate | +0.075 V at ss_m40C_1v08 and +0.162 V at ff_m40C_1v32 | at least -0.1 V | int2_step, four corners |
 | comparator decision time at 1 mV, register as load | 1.51 ns at ss_m40C_1v08 | within 100 ns | comparator, four corners |
-| non-overlap of P1 and P2 | 3.79 ns at ff_m40C_1v32, 8.57 ns at ss_105C_1v08 | 3 to 10 ns | clockgen, four corners |
-| early phase lead, falling and rising | 1.56 ns and 1.43 ns at ff_m40C_1v32 | at least 1 ns | clockgen, four corners |
-| complement skew | 0.086 ns at ss_m40C_1v08 | at most 0.2 ns | clockgen, four corners |
-| clock generator power, bench loads | 23.8 uW at ff_m40C_1v32, 20.5 uW at tt_27C_1v20 | 25 uW with the register | clockgen |
+| non-overlap of P1 and P2 | 3.77 ns at ff_m40C_1v32, 8.50 ns at ss_105C_1v08 | 3 to 10 ns | clockgen, four corners |
+| early phase lead, falling and rising | 1.56 ns and 1.42 ns at ff_m40C_1v32 | at least 1 ns | clockgen, four corners |
+| complement skew | 0.091 ns at ss_m40C_1v08 | at most 0.2 ns | clockgen, four corners |
+| clock generator power, bench loads | 25.6 uW at ff_m40C_1v32, 22.2 uW at tt_27C_1v20 | 25 uW with the register | clockgen |
 | switch settling to 0.1%, slowest kind | 115.4 ns (5 um gate, 1.2 pF) at ss_m40C_1v08 | within 150 ns | switch |
 | test levels | +/-0.250 of full scale | +/-1/4 full scale within 2% | testmux, four corners |
 | counter bench failures, unknown outputs after reset | 0, 0 | 0, 0 | counter_tb (Icarus) |

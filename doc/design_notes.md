@@ -208,6 +208,9 @@ The attempts below were judged on the rows of section 29 (int2_step, four corner
 | held stimulus at -6 dBFS, clocks 20 to 200, w as the banks take it, recharge cubic | 0.00054 / 0.00030 / 0.00002 / 0.00115 | 1.13 / 2.70 / 1.40 / 1.22 |
 | the same with the bit two clocks back as a drive | 0.00027 / 0.00032 / 0.00005 / 0.00052 | 1.22 / 3.02 / 1.43 / 1.17 |
 | the same, with ota2 mended, B4 at 1.2 pF and the B1 bank resized (section 29) | 0.00011 / 0.00000 / 0.00052 / 0.00009 | 1.19 / 2.25 / 1.51 / 1.13 |
+| the same, with every bank's P1 gates 100 um (section 30) | 0.00016 / 0.00003 / 0.00004 / 0.00006 | 1.21 / 1.57 / 1.32 / 1.12 |
+| the same, with the P2 shorts also 100 um (withdrawn) | 0.00014 / 0.00000 / 0.00019 / 0.00028 | 1.21 / 2.03 / 1.58 / 1.11 |
+| the same, with the P1 gates 150 um (withdrawn) | 0.00057 / 0.00013 / 0.00080 / 0.00046 | 1.48 / 2.00 / 1.27 / 1.09 |
 
 Within the record, d still drifts with the window: four windows of 60 clocks at tt_27C_1v20 gave -0.0001 to +0.0006. At ss_m40C_1v08 the one-clock residual stays at 3.5e-4 with every term tried, and the B1 bank's plate lags w by about 6e-4 of full scale at the end of P1, because its 50 um transmission gates run with both devices near threshold there (1.4 kohm a gate against 0.1 kohm at tt_27C_1v20, ota2_ac operating point). Wider bank switches are the next step there.
 
@@ -237,3 +240,23 @@ The run-time design gave d of 0.0001 to 0.0006 over the four corners with the fi
 | ff_m40C_1v32 | 0.00155 | 0.000011 | 0.00145 | 0.00136 | 1.13 | -0.007 |
 
 d lies between 0.0014 and 0.0018 at every corner, inside the 0.0008 to 0.0026 of the zero-pair row. At ss_105C_1v08 the whole record's residual is still 2.25 times a half's, and at ss_m40C_1v08 the halves lie 0.00052 apart with a ratio of 1.51, so d is not yet established at those two corners and both rows stand in signoff/pending. ota2's redesign also brought int2's P2 residual at ss_105C_1v08 from 1.14% to 0.93%.
+
+## 30. The banks' P1 gates ran near threshold at ss_m40C_1v08
+
+At ss_m40C_1v08 the 50 um transmission gates that join the banks to ota2's output in P1 ran with both devices near threshold at w's common mode (1.4 kohm a gate, ota2_ac operating point). The B1 bank's plate still lagged w by about 6e-4 of full scale when P1 ended, the one-clock residual stayed at 3.5e-4, and the two halves of the step record gave d 0.00052 apart (section 26).
+
+Fix: the P1 gates of the B1 bank and of both B2 banks are 100 um, twice as wide. The P2 shorts stay at 50 um. int2_step then gives the figures below (four corners, schematic, 2026-12-24):
+
+| corner | d | standard error | first half | second half | whole residual over a half's | recharge cubic | P2 residual | P1 recharge residual |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 0.00160 | 0.000007 | 0.00156 | 0.00140 | 1.21 | -0.014 | 0.08% | 0.008% |
+| ss_105C_1v08 | 0.00165 | 0.000016 | 0.00153 | 0.00155 | 1.57 | -0.043 | 1.01% | 0.17% |
+| ss_m40C_1v08 | 0.00156 | 0.000028 | 0.00148 | 0.00151 | 1.32 | -0.017 | 0.42% | 0.11% |
+| ff_m40C_1v32 | 0.00158 | 0.000009 | 0.00139 | 0.00145 | 1.12 | -0.007 | 0.00% | 0.00% |
+
+The halves now agree within 0.00016 at every corner, and the P1 recharge residual at ss_m40C_1v08 fell from 0.73% to 0.11%. d lies between 0.00156 and 0.00165, so the B1 bank was not resized. Only the ratio at ss_105C_1v08 (1.57 against 1.5) still misses; the banks' recharge slews there (cubic -0.043), and a term in q abs(q) or a slow drift of the offset, each tried in the fit on this record, took it only to 1.53 or 1.54.
+
+Two further trials were withdrawn. With the P2 shorts also 100 um, the ratio rose to 2.03 at ss_105C_1v08 and 1.58 at ss_m40C_1v08. With the P1 gates 150 um, the halves moved 0.00057 apart at tt_27C_1v20 and 0.00080 at ss_m40C_1v08. The fit's figures move by more than their standard errors between sizes that change the circuit little, so the 100 um gates are taken for their settling, not for the fit's figures alone.
+
+The wider gates load P1, P1N and the four P1 bank phases with about 0.1 pF more each (48 fF of gate charge a volt for each 50 um device, tt_27C_1v20), so the clockgen bench's loads are now 0.7 pF on P1 and P1N and 0.4 pF on the P1 bank phases. The clock rows are met at the four corners (non-overlap 3.77 ns at ff_m40C_1v32), and the clock generator draws 22.2 uW at tt_27C_1v20, against 20.5 uW (clockgen, four corners, schematic). ota2_ac's P1 network carries the same gates.
+
