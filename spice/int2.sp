@@ -74,11 +74,9 @@ XCC0N  BN  LC0N  cap_cmim  w=28.25u  l=28.25u
 * ------------------------------------------------------------------------
 * One unit a side is 0.26 um narrower, 17.4 fF of area and perimeter, so
 * that B1 sits about 0.15% under B2 and the zero pair lies near 18.5 kHz.
-* The P1 gates of every bank are 100 um: at ss_m40C_1v08 both devices run
-* near threshold at w's common mode, and 50 um gates left the plates
-* 6e-4 of full scale behind w when P1 ended. The P2 shorts stay at 50 um:
-* widened as well, they left the step record further from its equation
-* at ss_105C_1v08 and ss_m40C_1v08.
+* Every bank's P1 gates are 100 um, because both devices run near threshold
+* at ss_m40C_1v08 and 50 um gates left the plates 6e-4 of full scale behind
+* w. Wider P2 shorts moved the step record away from its equation.
 XSB1PN  WP    P1   LB1P  VSS  sg13_lv_nmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
 XSB1PP  WP    P1N  LB1P  VDD  sg13_lv_pmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u
 XSB1NN  WN    P1   LB1N  VSS  sg13_lv_nmos  w=100u  l=0.13u  ng=20  ad=17p  as=18.7p  pd=106.8u  ps=117.48u

@@ -49,16 +49,16 @@ The table gives the transistor count of each block of the top level, from `make 
 | DOUT buffer | 4 | 4 |
 | total | 297 | 677 |
 
-T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the configured tolerances (gear, reltol 1e-4, trtol 14), is 20.0 minutes with eight runs in parallel on eight cores, with 165,166 accepted timepoints (521 a clock) and 846,271 Newton iterations (5.1 a timepoint), measured with `.option acct` in a sign-off run of the configuration (`make check`, 2026-12-24). The 18 whole-modulator runs of that sign-off run took 18.7 to 20.9 CPU minutes each, and every one ran to its end. `.ci/run` from a fresh clone the same day gave the same timepoints and iterations, T of 19.6 minutes, runs of 17.9 to 21.8 minutes and SIGNOFF OPEN after 64 minutes. At trtol 7 the same deck gave 22.5 minutes beside two to six other runs and a density within 0.000001 of the trtol 14 run. The first landing took 76.6 minutes with 677 transistors at 12 edge events. The self-tests used to take 52 minutes, because their code models set ngspice's truncation tolerance to xtrtol (default 1), so the configuration sets xtrtol with trtol. A charge tolerance of 3e-13 gives 11.7 minutes but stops with "timestep too small" where the comparator latch regenerates and flips decisions of a few millivolts, so chgtol stays at its default (doc/design_notes.md, sections 22, 23 and 25; tests/cases/comparator_stop.sp reproduces the stop). The fresh-clone `.ci/run` after the zero pair was placed gave 164,511 accepted timepoints and 842,970 Newton iterations for the same run, within 0.4% of the figures above, but 26.3 CPU minutes (24.2 to 29.0 over the 18 whole-modulator runs), 1.87 ms an iteration against 1.42 ms, so T exceeded its 20-minute budget on that machine with an unchanged circuit cost. int2_step now takes 11.4 to 12.8 CPU minutes a corner. CI prints the CPU minutes, accepted timepoints and Newton iterations of every bench run, and the transistor count.
+T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the configured tolerances (gear, reltol 1e-4, trtol 14), is 20.0 minutes with eight runs in parallel on eight cores, with 165,166 accepted timepoints (521 a clock) and 846,271 Newton iterations (5.1 a timepoint), measured with `.option acct` in a sign-off run of the configuration (`make check`, 2026-12-24). The 18 whole-modulator runs of that sign-off run took 18.7 to 20.9 CPU minutes each, and every one ran to its end. `.ci/run` from a fresh clone the same day gave the same timepoints and iterations, T of 19.6 minutes, runs of 17.9 to 21.8 minutes and SIGNOFF OPEN after 64 minutes. At trtol 7 the same deck gave 22.5 minutes beside two to six other runs and a density within 0.000001 of the trtol 14 run. The first landing took 76.6 minutes with 677 transistors at 12 edge events. The self-tests used to take 52 minutes, because their code models set ngspice's truncation tolerance to xtrtol (default 1), so the configuration sets xtrtol with trtol. A charge tolerance of 3e-13 gives 11.7 minutes but stops with "timestep too small" where the comparator latch regenerates and flips decisions of a few millivolts, so chgtol stays at its default (doc/design_notes.md, sections 22, 23 and 25; tests/cases/comparator_stop.sp reproduces the stop). The fresh-clone `.ci/run` after the zero pair was placed gave 164,511 accepted timepoints and 842,970 Newton iterations for the same run, within 0.4% of the figures above, but 26.3 CPU minutes, 1.87 ms an iteration against 1.42 ms. Two pairs of 30-clock cuts of mod_dc at tt_27C_1v20, run side by side on the circuits before and after that change, took 201 and 207 s against 218 and 188 s for 119,100 and 119,192 iterations, so the circuit's cost did not change and the machine has grown slower. The fresh-clone `.ci/run` after the banks' P1 gates were widened gave 162,436 accepted timepoints, 825,307 Newton iterations and T of 25.1 minutes (22.4 to 26.5 over the 18 whole-modulator runs), so T exceeds its 20-minute budget on this machine and stands in signoff/pending. int2_step takes 10.1 to 11.0 CPU minutes a corner. CI prints the CPU minutes, accepted timepoints and Newton iterations of every bench run, and the transistor count.
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The density, power and self-test rows come from a fresh-clone `.ci/run` after the zero pair was placed and before the gates were widened (2026-12-24, SIGNOFF OPEN in 86 minutes, with only the unbuilt model, agreement and flow rows and the two zero-pair fit rows of signoff/pending failing). The lowest virtual ground while running and the rows of ota1, int1, the comparator, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The density, power, lowest running virtual ground and self-test rows come from a fresh-clone `.ci/run` after that change (2026-12-24, SIGNOFF OPEN in 80 minutes, with only the unbuilt model, agreement and flow rows and int2_zero_fit at ss_105C_1v08 of signoff/pending failing), which gave the same int2_step figures. The rows of ota1, int1, the comparator, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
 | ones density at +1/4 full scale, clocks 45 to 300 | 0.62488 at ss_105C_1v08 to 0.62495 at ff_m40C_1v32, 0.62490 to 0.62505 in the six mismatch samples | 0.605 to 0.645 | mod_dc, four corners and six samples |
-| supply power, references and IBIAS excluded | 317.6 uW at tt_27C_1v20 (307.5 to 323.5 uW in the samples) | at most 330 uW | mod_dc, tt_27C_1v20 |
+| supply power, references and IBIAS excluded | 319.0 uW at tt_27C_1v20 (308.9 to 325.0 uW in the samples) | at most 330 uW | mod_dc, tt_27C_1v20 |
 | lowest virtual ground while running | +0.056 V at ss_m40C_1v08 | at least -0.1 V | mod_dc, four corners |
 | self-test counts | 159 to 160, 96 at every corner | 160 and 96 within 6 | selftest_hi, selftest_lo, four corners |
 | ota1 unity-gain frequency, P2 load (P1 load) | 24.6 MHz (27.9 MHz) at ss_105C_1v08 | at least 15 MHz, 16.5 MHz on the schematic | ota1_ac, four corners |
