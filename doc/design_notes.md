@@ -260,3 +260,7 @@ Two further trials were withdrawn. With the P2 shorts also 100 um, the ratio ros
 
 The wider gates load P1, P1N and the four P1 bank phases with about 0.1 pF more each (48 fF of gate charge a volt for each 50 um device, tt_27C_1v20), so the clockgen bench's loads are now 0.7 pF on P1 and P1N and 0.4 pF on the P1 bank phases. The clock rows are met at the four corners (non-overlap 3.77 ns at ff_m40C_1v32), and the clock generator draws 22.2 uW at tt_27C_1v20, against 20.5 uW (clockgen, four corners, schematic). ota2_ac's P1 network carries the same gates.
 
+
+## 31. T over its budget again, with the circuit's cost unchanged
+
+The fresh-clone CI runs after the zero pair was placed gave T of 26.3 CPU minutes and, after the banks' P1 gates were widened, 25.1 and 24.1 minutes, against the 20 minutes of the budget. The solver work did not grow: 164,511 and 162,436 accepted timepoints and 842,970 and 825,307 Newton iterations, against 165,166 and 846,271 at the landing that met the budget. The time per iteration rose from 1.42 ms to 1.8 to 1.9 ms. Two pairs of 30-clock mod_dc cuts at tt_27C_1v20, run side by side on the circuits before and after the zero-pair change, took 201 and 207 s against 218 and 188 s for 119,100 and 119,192 iterations, so the cause is the machine's speed, not the circuit. No fix is made yet: meeting the budget on this machine needs about a fifth fewer transistor-events, from the places named in section 20, and T stands in signoff/pending.
