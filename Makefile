@@ -2,11 +2,20 @@
 # Makefile   Benches, self-test and sign-off of semvoicemod
 # ---------------------------------------------------------------------------
 
-CONFIG  := signoff/semvoicemod.toml
-TYPICAL := tt_27C_1v20
-SIGNOFF ?= signoff
+CONFIG           := signoff/semvoicemod.toml
+TYPICAL          := tt_27C_1v20
+SIGNOFF          ?= signoff
 
-.PHONY: typ selftest check test transistors
+CORNERS          := tt_27C_1v20,ss_105C_1v08,ss_m40C_1v08,ff_m40C_1v32
+CROSSINGS        := benches/crossing_corners.toml
+CROSSING_ROWS    := signoff/crossings.toml
+CROSSING_CORNERS := ss_m40C_1v32,ff_105C_1v08,ss_105C_1v08_bcs,ff_m40C_1v32_wcs
+BLOCK_BENCHES    := ota1_ac ota2_ac int1_step int2_step comparator clockgen switch testmux
+
+.PHONY: typ selftest check test transistors corners crossings
+
+include tb/counter.mk
+include layout/layout.mk
 
 # whole modulator, 300 clocks at +1/4 full scale
 typ:
@@ -16,6 +25,18 @@ typ:
 selftest: counter-cosim
 	$(SIGNOFF) sim $(CONFIG) selftest_hi selftest_lo --corner $(TYPICAL) --out build/signoff/selftest
 
+# whole modulator and amplifiers at every corner, int1 on six mismatch samples
+corners:
+	$(SIGNOFF) sim $(CONFIG) mod_dc ota1_ac ota2_ac --corner $(CORNERS) --samples 0 --out build/corners/corners
+	$(SIGNOFF) sim $(CONFIG) int1_step --corner $(TYPICAL) --samples 6 --out build/corners/int1_samples
+
+# Each block's shortest bench at the crossings of the ranges, outside CI.
+# The output register's dynamic nodes leak most at ff and 105 C, where the
+# self-test run shows whether its counts hold.
+crossings: counter-cosim
+	$(SIGNOFF) sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks
+	$(SIGNOFF) sim $(CROSSINGS) selftest_hi --corner ff_105C_1v08 --samples 0 --out build/crossings/register
+
 # unit tests of the scripts
 test:
 	python3 -m pytest -q tests
@@ -24,14 +45,17 @@ test:
 transistors:
 	python3 tools/transistors.py spice/semvoicemod.sp
 
-# Every row of the configuration, then the CPU minutes and the open items.
-# Only SIGNOFF PASS or OPEN lets the target pass.
-check: test counter-cosim
+# Every row of the three configurations, then the CPU minutes and the open
+# items. Only SIGNOFF PASS or OPEN from each lets the target pass.
+check: test counter-cosim $(OTA1_GDS)
 	@mkdir -p build
+	$(SIGNOFF) run $(OTA1_CONFIG) 2>&1 | tee build/signoff_ota1.log; \
+	$(SIGNOFF) run $(CROSSING_ROWS) 2>&1 | tee build/signoff_crossings.log; \
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; \
 	python3 tools/cpu_minutes.py build/signoff/semvoicemod; \
 	python3 tools/transistors.py spice/semvoicemod.sp; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
+	tail -n 1 build/signoff_ota1.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && \
+	tail -n 1 build/signoff_crossings.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
-include tb/counter.mk

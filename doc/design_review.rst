@@ -126,10 +126,12 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
      - The ota1 rows are held in a configuration that judges schematics,
        so a drawn ota1 that misses them extracted would still pass.
      - serious
-     - A locked ota1 configuration of kind analog is needed once ota1 is
-       drawn. The limits are locked, so the row is listed as open. ota1.sp
-       keeps its estimated wire loads until then.
-     - Open, listed in ``signoff/pending``.
+     - ota1 is drawn (layout/ota1.tcl). signoff/ota1.toml, of kind
+       analog, includes the locked ota1 limits, requires zero DRC errors
+       and an LVS match, and runs ``ota1_ac`` on the extracted netlist.
+       ota1.sp has lost its estimated wire loads, and the modulator's
+       configuration simulates the extracted ota1 too.
+     - ``ota1_ac`` in ``signoff/ota1.toml`` at the four corners, extracted.
    * - 14
      - The whole modulator could not be signed off in CI: at 76.6 CPU
        minutes a run, 18 whole-modulator runs need about three hours on
@@ -194,10 +196,9 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
    * - 20
      - ota1's 15 MHz had no room for drawn wiring.
      - serious
-     - ota1 gives 24.6 MHz at ss_105C_1v08 on the schematic with its P2
-       load, above the 16.5 MHz aim.
-     - ``ota1_ac``; the extracted run comes with the drawn ota1 in the
-       next stage.
+     - ota1 gives 25.6 MHz at ss_105C_1v08 on the schematic with its P2
+       load, above the 16.5 MHz aim, and 23.3 MHz on the extracted layout.
+     - ``ota1_ac`` in ``signoff/ota1.toml``, extracted, four corners.
    * - 21
      - Early phases that rose after the main phases floated the bottom
        plates while their top plates stepped.

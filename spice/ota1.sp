@@ -78,10 +78,4 @@ XS5P   CSN    P2N    OUTN   VDD    sg13_lv_pmos  w=0.5u    l=0.13u ng=1  ad=0.17
 XS6N   CSB    P2     CMC    VSS    sg13_lv_nmos  w=0.5u    l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 XS6P   CSB    P2N    CMC    VDD    sg13_lv_pmos  w=0.5u    l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
-* wire loads
-CW1    INP    VSS  60f
-CW2    INN    VSS  60f
-CW3    OUTP   VSS  80f
-CW4    OUTN   VSS  80f
-
 .ends ota1

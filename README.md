@@ -53,7 +53,7 @@ T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the conf
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads; none comes from the model or from an extracted layout. The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The density, power, lowest running virtual ground and self-test rows come from a fresh-clone `.ci/run` after that change (2026-12-24, SIGNOFF OPEN in 80 minutes, with only the unbuilt model, agreement and flow rows and int2_zero_fit at ss_105C_1v08 of signoff/pending failing), which gave the same int2_step figures. The rows of ota1, int1, the comparator, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads, except ota1's, which come from its extracted layout (section 2.5); none comes from the model. The ota1 rows come from `signoff sim` runs of ota1_ac on the extracted netlist at the four corners (2026-12-24), which `signoff run signoff/ota1.toml` repeated with SIGNOFF PASS. The comparator offset comes from 30 fixed-seed mismatch samples (comparator, tt_27C_1v20, 2026-12-24). The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The density, power, lowest running virtual ground and self-test rows come from a fresh-clone `.ci/run` after that change (2026-12-24, SIGNOFF OPEN in 80 minutes, with only the unbuilt model, agreement and flow rows and int2_zero_fit at ss_105C_1v08 of signoff/pending failing), which gave the same int2_step figures. The rows of int1, the comparator's decision time, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
@@ -61,12 +61,13 @@ Every figure below comes from schematic transistors with estimated wire loads; n
 | supply power, references and IBIAS excluded | 319.0 uW at tt_27C_1v20 (308.9 to 325.0 uW in the samples) | at most 330 uW | mod_dc, tt_27C_1v20 |
 | lowest virtual ground while running | +0.056 V at ss_m40C_1v08 | at least -0.1 V | mod_dc, four corners |
 | self-test counts | 159 to 160, 96 at every corner | 160 and 96 within 6 | selftest_hi, selftest_lo, four corners |
-| ota1 unity-gain frequency, P2 load (P1 load) | 24.6 MHz (27.9 MHz) at ss_105C_1v08 | at least 15 MHz, 16.5 MHz on the schematic | ota1_ac, four corners |
-| ota1 phase margin, lower of P1 and P2 | 96.4 deg at ss_m40C_1v08 | at least 55 deg | ota1_ac, four corners |
-| ota1 common-mode phase margin | 71.0 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
-| ota1 DC gain, over the output swing | 70.6 dB, 63.4 dB at ss_m40C_1v08 | 60 dB | ota1_ac, four corners |
-| ota1 output common-mode error | -5.1 to +1.6 mV | within 10 mV | ota1_ac, four corners |
+| ota1 unity-gain frequency, P2 load (P1 load), extracted | 23.3 MHz (25.1 MHz) at ss_105C_1v08, against 25.6 MHz on the schematic | at least 15 MHz | ota1_ac, four corners |
+| ota1 phase margin, lower of P1 and P2, extracted | 88.2 deg at ss_m40C_1v08 | at least 55 deg | ota1_ac, four corners |
+| ota1 common-mode phase margin, extracted | 73.0 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
+| ota1 DC gain, over the output swing | 70.6 dB at ss_m40C_1v08, 63.1 dB over the swing there | 60 dB | ota1_ac, four corners |
+| ota1 output common-mode error | -5.9 to +2.0 mV | within 10 mV | ota1_ac, four corners |
 | ota1 input noise, 20 Hz to 24 kHz (estimate from .noise) | 12.2 uV rms at ss_105C_1v08 | below 13 uV | ota1_ac, four corners |
+| ota1 area and drawn wiring | 9,399 um2 (90.6 by 103.8 um), 819 fF | | signoff run of signoff/ota1.toml |
 | ota1 power | 65.0 uW at tt_27C_1v20 | 70 uW | ota1_ac |
 | ota2 phase margin, lower of P1 and P2 | 101.9 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
 | ota2 common-mode phase margin | 90.5 deg at ss_105C_1v08 | at least 55 deg | ota2_ac, four corners |
@@ -84,6 +85,7 @@ Every figure below comes from schematic transistors with estimated wire loads; n
 | int2 residual at the end of P2, bank recharge residual in P1 | 1.01%, 0.17% at ss_105C_1v08 | 1.5%, 1% | int2_step, four corners |
 | int2 lowest virtual ground and bottom plate | +0.075 V at ss_m40C_1v08 and +0.162 V at ff_m40C_1v32 | at least -0.1 V | int2_step, four corners |
 | comparator decision time at 1 mV, register as load | 1.51 ns at ss_m40C_1v08 | within 100 ns | comparator, four corners |
+| comparator offset, mean and 3 sigma of 30 samples | -0.02 mV, -12.7 to +12.6 mV | within 20 mV | comparator, tt_27C_1v20, 30 samples |
 | non-overlap of P1 and P2 | 3.77 ns at ff_m40C_1v32, 8.50 ns at ss_105C_1v08 | 3 to 10 ns | clockgen, four corners |
 | early phase lead, falling and rising | 1.56 ns and 1.42 ns at ff_m40C_1v32 | at least 1 ns | clockgen, four corners |
 | complement skew | 0.091 ns at ss_m40C_1v08 | at most 0.2 ns | clockgen, four corners |
@@ -92,11 +94,57 @@ Every figure below comes from schematic transistors with estimated wire loads; n
 | test levels | +/-0.250 of full scale | +/-1/4 full scale within 2% | testmux, four corners |
 | counter bench failures, unknown outputs after reset | 0, 0 | 0, 0 | counter_tb (Icarus) |
 
+### 2.3 Mismatch
+
+The six fixed-seed mismatch samples of the sign-off run were also run on every block bench at tt_27C_1v20 (`signoff sim` with six samples, 2026-12-24, schematic apart from the extracted ota1). The table gives the range of each figure with a row over the six samples.
+
+| figure | range over six samples | limit |
+|---|---|---|
+| int1 A0, B0 | 0.09955 to 0.09963 | 0.1 within 2% |
+| int1 lowest virtual ground, bottom plate | +0.014 V, +0.011 V | at least -0.1 V |
+| ota1 unity-gain frequency, phase margin, common-mode phase margin (extracted) | 28.1 to 30.0 MHz, 89.6 deg, 74.3 deg | 15 MHz, 55 deg, 55 deg |
+| ota2 gain over the swing, phase margin, common-mode phase margin | 83.2 dB, 102.8 deg, 91.0 deg | 66 dB, 55 deg, 55 deg |
+| int2 d = B2 - B1 | 0.00154 to 0.00184 | 0.0008 to 0.0026 |
+| int2 halves apart, whole residual over a half's | up to 0.00049 (sample 4), up to 1.62 (sample 6) | 0.0004, 1.5 (listed in signoff/pending) |
+| comparator decision time | 0.925 to 0.944 ns | within 100 ns |
+| clock non-overlap, early leads, complement skew | 5.53 ns, 2.17 ns, 0.033 ns | 3 ns, 1 ns, 0.2 ns |
+| switch settling to 0.1%, slowest kind | 11.7 ns | within 150 ns |
+| test levels | +0.2496 to +0.2502, -0.2504 to -0.2496 of full scale | 1/4 within 2% |
+
+The int2 rows come from int2_step with six samples (2026-12-24). The sign-off run judges the int2 zero-pair rows on the same six samples. Section 38 of the design notes covers the two misses.
+
+### 2.4 Crossings
+
+Each block's shortest bench was run once at four crossings of the specification's ranges (`make crossings`, 2026-12-24, schematic apart from the extracted ota1): slow and cold at the top supply (ss_m40C_1v32), fast and hot at the bottom supply (ff_105C_1v08, with bcs passives), and the passives' corners against the transistors' (ss_105C_1v08_bcs, ff_m40C_1v32_wcs). The sign-off corners already hold slow devices at the bottom supply, both hot and cold. The table gives each block's main figures.
+
+| bench | ss_m40C_1v32 | ff_105C_1v08 | ss_105C_1v08_bcs | ff_m40C_1v32_wcs |
+|---|---|---|---|---|
+| ota1_ac (extracted): unity-gain frequency, phase margin, common-mode phase margin | 35.1 MHz, 89.4 deg, 79.4 deg | 24.5 MHz, 89.2 deg, 68.2 deg | 26.9 MHz, 90.0 deg, 69.3 deg | 34.8 MHz, 89.2 deg, 79.2 deg |
+| ota1_ac: gain over the swing, noise | 64.5 dB, 8.9 uV | 63.6 dB, 11.5 uV | 63.3 dB, 12.2 uV | 73.5 dB, 8.4 uV |
+| ota2_ac: output common-mode error, gain over the swing | 5.7 mV, 86.8 dB | 27.0 mV, stopped on its 10 mV check | 6.1 mV, 70.7 dB | 2.6 mV, 86.9 dB |
+| int1_step: A0, B0, lowest bottom plate | 0.0995, 0.0995, -0.003 V | 0.0997, 0.0997, +0.030 V | 0.0997, 0.0997, +0.027 V | 0.0996, 0.0996, +0.005 V |
+| int2_step: d, halves apart, whole residual over a half's | 0.00145, 0.00041, 1.72 | 0.00264, 0.00034, 1.39 | 0.00174, 0.00003, 2.22 | 0.00155, 0.00027, 1.15 |
+| int2_step: P2 residual, lowest virtual ground | 0.03%, +0.124 V | 0.08%, +0.176 V | 0.30%, +0.184 V | 0.02%, +0.148 V |
+| comparator: decision time at 1 mV | 0.89 ns | 0.92 ns | 1.46 ns | 0.59 ns |
+| clockgen: non-overlap, early lead, complement skew | 5.29 ns, 2.12 ns, 0.042 ns | 5.88 ns, 2.18 ns, 0.041 ns | 6.46 ns, 2.71 ns, 0.068 ns | 5.01 ns, 1.80 ns, 0.033 ns |
+| switch: slowest settling to 0.1% | 15.1 ns | 8.6 ns | 25.9 ns | 9.2 ns |
+| testmux: test levels | +/-0.2500 | +/-0.2500 | +/-0.2500 | +/-0.2500 |
+
+At ff_105C_1v08 ota2's boosters hold its fold nodes at 0.10 V, so its sinks leave saturation, its output common mode sits 27 mV from VCM and d rises to 0.00264, just over 0.0026. The booster sizes that mend it break a fit row at ss_m40C_1v08, so the case is kept as three rows at that corner in signoff/crossings.toml and listed in signoff/pending (design notes, section 39). The int2 fit's consistency rows also missed at ss_m40C_1v32 and ss_105C_1v08_bcs and are listed. The output register, whose dynamic nodes leak most at ff and 105 C, gave a self-test count of 160 at ff_105C_1v08 (selftest_hi, ota1 as a schematic).
+
+### 2.5 ota1 layout
+
+ota1 with its switched-capacitor CMFB is drawn by layout/ota1.tcl in Magic from the kit's device generators. The input pair is a row of twelve two-finger units in the order ABBA ABBA ABBA between two dummies tied to VDD. The sinks and the PMOS sources each share one row of fingers with drains in the order P N N P, the NMOS cascodes are placed as units in the same order, and the four CMFB capacitors stand side by side. XMRB, XMCPP and XMCPN sit in wells of their own, tied to their sources. Sources, drains and taps drop on Metal2 to Metal3 tracks in the channel below each row, gates rise to the channel above, and Metal4 trunks at the left join the tracks of each net. The cell measures 90.6 by 103.8 um.
+
+![ota1 layout](doc/ota1_layout.png)
+
+`signoff run signoff/ota1.toml` (2026-12-24) found no DRC error in the kit's KLayout deck, matched the layout to spice/ota1.sp, extracted 819 fF of wiring capacitance, met ota1_ugf, ota1_pm and ota1_cm_pm at the four corners on the extracted netlist, caught the planted missing via in LVS and ended in SIGNOFF PASS. The whole-modulator runs simulate the same extracted ota1.
+
 ## 3. Setting up and running
 
-The machine must have ngspice 45 with d_cosim, Icarus Verilog 13, make, Python 3 and the IHP SG13G2 kit under PDK_ROOT. The sign-off tool `signoff` is needed as well: it runs every bench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The machine must have ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen, KLayout, make, Python 3 and the IHP SG13G2 kit under PDK_ROOT. The sign-off tool `signoff` is needed as well: it runs every bench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-The two commands below install the Python packages and run the whole check (tests, `signoff run`, the CPU minutes of each bench, the transistor count and the open items).
+The two commands below install the Python packages and run the whole check (tests, the ota1 layout, `signoff run` on each configuration in signoff/, the CPU minutes of each bench, the transistor count and the open items).
 
 ```
 python3 -m pip install pytest numpy
@@ -112,7 +160,11 @@ make check
 | `make counter-tb` | the counter's self-checking testbench and reset test in Icarus |
 | `make test` | the unit tests of the measurement scripts |
 | `make transistors` | the transistor count of each block |
-| `make check` | all of the above through `signoff run` on signoff/semvoicemod.toml, then the open items |
+| `make layout` | the ota1 layout from layout/ota1.tcl, its extraction and LVS, then DRC and ota1_ac at every corner on the extracted netlist |
+| `make layout-png` | the layout picture doc/ota1_layout.png from the built GDS (layout/plot.py) |
+| `make corners` | mod_dc, ota1_ac and ota2_ac at every corner, and int1_step on six mismatch samples |
+| `make crossings` | each block's shortest bench at the four crossings of section 2.4, and the self-test at ff_105C_1v08 |
+| `make check` | all of the above that CI needs, through `signoff run` on signoff/ota1.toml, signoff/crossings.toml and signoff/semvoicemod.toml, then the open items |
 
 ## 4. Files
 
@@ -121,12 +173,13 @@ make check
 | spice/ | one hand-written subcircuit per block: bias, ota1, int1, ota2, int2, register, comparator, clockgen, testmux and the top level |
 | rtl/ | the ones counter |
 | tb/ | the counter's testbench, its d_cosim wrapper and make rules |
-| benches/ | plain ngspice decks, one per bench, and the step-response fit |
-| signoff/ | the sign-off configuration (semvoicemod.toml), the locked limits (semvoicemod.limits.toml, and ota1.limits.toml for the drawn ota1 of the next stage) and the open items |
+| benches/ | plain ngspice decks, one per bench, the step-response fit and the configuration of the crossing corners |
+| layout/ | the Magic script that draws ota1, its make rules and the picture script |
+| signoff/ | the sign-off configurations (semvoicemod.toml for the modulator, ota1.toml of kind analog for the drawn ota1, crossings.toml for the case kept from the crossings), the locked limits (semvoicemod.limits.toml, ota1.limits.toml) and the open items |
 | tests/ | unit tests, the planted faults and, in cases/, the reproducer of the tolerance stop with its configuration |
 | tools/ | the CPU-minute report and the transistor count |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes and the layout picture |
 
 ## 5. Open items
 
-Every figure not yet met and every part of the specification not yet built is listed in signoff/pending, which CI prints. The behavioural model, the agreement bench, the counter's OpenROAD flow, the drawn ota1 and the datasheet belong to the later stages of work.
+Every figure not yet met and every part of the specification not yet built is listed in signoff/pending, which CI prints. The behavioural model, the agreement bench, the counter's OpenROAD flow and the datasheet belong to the last stage of work.

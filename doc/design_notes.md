@@ -264,3 +264,65 @@ The wider gates load P1, P1N and the four P1 bank phases with about 0.1 pF more 
 ## 31. T over its budget again, with the circuit's cost unchanged
 
 The fresh-clone CI runs after the zero pair was placed gave T of 26.3 CPU minutes and, after the banks' P1 gates were widened, 25.1 and 24.1 minutes, against the 20 minutes of the budget. The solver work did not grow: 164,511 and 162,436 accepted timepoints and 842,970 and 825,307 Newton iterations, against 165,166 and 846,271 at the landing that met the budget. The time per iteration rose from 1.42 ms to 1.8 to 1.9 ms. Two pairs of 30-clock mod_dc cuts at tt_27C_1v20, run side by side on the circuits before and after the zero-pair change, took 201 and 207 s against 218 and 188 s for 119,100 and 119,192 iterations, so the cause is the machine's speed, not the circuit. No fix is made yet: meeting the budget on this machine needs about a fifth fewer transistor-events, from the places named in section 20, and T stands in signoff/pending.
+
+## 32. The kit's via procedures refused every via
+
+layout/ota1.tcl draws in microns, but the kit's Magic procedures for Via1 to Via4 read the box in internal units. Under `units microns` each call stopped with "Via1 width must be at least 0.2um", and the first extraction found 216 nets against the schematic's 25. Fix: the script's via helper switches to internal units around each call.
+
+## 33. LVS refused ota1's wire loads
+
+The estimated wire loads CW1 to CW4 in spice/ota1.sp are ideal capacitors, which the LVS check refuses. Fix: they are deleted. The extracted netlist carries the drawn wiring (819 fF in all), and ota1 has its layout key in the modulator's configuration, so every whole-modulator run simulates the extracted ota1.
+
+## 34. Diffusion more than 20 um from a tie
+
+With one 1 um tap at the left end of each row, 22 places broke the latch-up rules LU.a and LU.b. Fix: each tap continues as a strip along the bottom of its row. The strips first reached under the separate wells of XMRB, XMCPP and XMCPN (NW.d, NW.e, LU.b), which were then extended by 0.8 um.
+
+## 35. Metal spacing at the 0.13 um switches
+
+At the CMFB switches the gate via's Metal2 came within 0.155 um of the device's drain and source vias (M2.b, 48 places), and a Metal1 bridge narrower than the via pad left 0.015 um notches (M1.b, 86 places). Fix: the gate via sits 0.2 um above the poly contact bar, joined to it by a Metal1 bridge as wide as the pad (0.3 um).
+
+## 36. ota1's gain and ota2's P2 settling against the amplifier budget
+
+Section 9 left ota1 at 54.7 dB at ss_105C_1v08 against the 60 dB of the amplifier budget. The regulated NMOS cascodes of the run-time redesign (XMBP, XMBN with their loads XMLP, XMLN) closed it. The lowest incremental gain over the output swing is now 63.1 dB at ss_m40C_1v08 and 63.3 dB at ss_105C_1v08, and 72.0 and 73.5 dB at tt_27C_1v20 and ff_m40C_1v32 (ota1_ac, four corners, extracted layout, 2026-12-24).
+
+ota2's P2 settling was estimated at 1.33% at ss_105C_1v08 in the first landing, against an aim of 1%. In circuit the int2 step bench now leaves 1.01% at the end of P2 at ss_105C_1v08 and at most 0.42% at the other corners (section 30), against the own row's 1.5%. The plan's difference-equation runs put the cost of a P2 residual with the zeros placed below 0.4 dB of SNDR at 1% and leave 74.7 dB at 3%, so the 0.01% over the aim costs nothing that those runs resolve. The model of the next stage takes the measured residual at each corner and gives the figure that confirms this.
+
+## 37. Comparator offset from 30 samples
+
+30 fixed-seed mismatch samples of the comparator, which now strobes on P2 and P2N, gave a mean offset of -0.02 mV and a sigma of 4.22 mV, so mean and 3 sigma lie within -12.7 and +12.6 mV against 20 mV (comparator, tt_27C_1v20, 30 samples, schematic, 2026-12-24). Every sample finished. The row comparator_offset holds this in sign-off.
+
+In sample 7 (offset -8.25 mV, hysteresis 0.60 mV) the decision on a 1 mV step below the offset came four strobes late, so its t_decide_ns read 1418 ns. The other 29 samples decided within 0.886 to 1.086 ns. The decision row is judged on the nominal comparator at each corner. The six samples of the modulator's mismatch seeds, run once outside CI, decided within 0.944 ns (comparator, tt_27C_1v20, six samples, schematic, 2026-12-24). A decision that needs slightly more than 1 mV beyond the measured trip point acts as a small extra offset or hysteresis at the quantiser, where the loop shapes it like the offset.
+
+## 38. The int2 fit rows on the mismatch samples
+
+int2_step on the six fixed-seed mismatch samples at tt_27C_1v20 gave d between 0.00154 and 0.00184 (0.00160 without mismatch) with standard errors under 1e-5, so the zero pair stays placed (int2_step, six samples, schematic, 2026-12-24). Two of the fit's consistency rows missed. In sample 4 the halves of the record gave 0.00209 and 0.00160 (0.00049 apart, against 0.0004), and in sample 6 the whole record's residual was 1.62 times the better half's (against 1.5). The other samples gave at most 0.00029 and 1.33.
+
+The record as built and two attempts are below (int2_step, tt_27C_1v20, six samples and the nominal run, schematic, 2026-12-24).
+
+| attempt | halves apart, worst sample | whole residual over a half's, worst sample | d over the samples |
+|---|---|---|---|
+| 200 clocks, clocks 20 to 200 fitted (as built) | 0.00049 (sample 4) | 1.62 (sample 6) | 0.00154 to 0.00184 |
+| the same records fitted from clock 40 or 60 | 0.00094 or 0.00063 (sample 4) | 1.86 or 2.02 (sample 6) | 0.00147 to 0.00174 |
+| 300 clocks, clocks 20 to 300 fitted | 0.00011 (sample 2) | 2.99 (sample 5), five of seven runs over 1.5 | 0.00154 to 0.00177 |
+
+The whole-record d moved by under 0.0001 between these fits of one record, while each half's d moved by up to 0.0005. A longer record brings the halves together but leaves the whole record further from any one set of constants, so something in int2 drifts slowly over hundreds of clocks. The difference equation has no term for it, and the fit cannot tell it from a change of d within a half. A third attempt came from the crossings (section 39). Two sizes of ota2's boosters, each run without mismatch, moved the halves at ss_m40C_1v08 from 0.00015 to 0.00080 and 0.00085 and left d within 0.00149 to 0.00170, so the fit's consistency follows small changes of ota2 while d does not. The rows stay as they are, the 200-clock record stays, and the misses on the samples are listed in signoff/pending with these figures.
+
+## 39. Crossings: ota2's fold nodes at ff, 105 C and 1.08 V
+
+Each block's shortest bench was run once at four crossings of the specification's ranges: ss_m40C_1v32 (slow and cold at the top supply, since the sign-off corners hold slow devices at the bottom supply both hot and cold), ff_105C_1v08 (fast and hot at the bottom supply), ss_105C_1v08_bcs and ff_m40C_1v32_wcs (passives against transistors). Every block worked and met its rows there except ota2 and the int2 fit (`make crossings`, schematic apart from the extracted ota1, 2026-12-24).
+
+At ff_105C_1v08 ota2's output common mode sat 21 mV above VCM in the clocked copy and 27 mV in a held copy, so ota2_ac stopped on its 10 mV check, and int2_step gave d = 0.00264 against 0.0026. The boosters hold the fold nodes at their own VGS, which at fast, hot devices is only 0.10 V. The sinks then leave saturation, need 0.226 V on CMC where the replica gives 0.207 V, and lose output resistance, so ota2's gain falls and d rises.
+
+| attempt | fold node at ff_105C_1v08 | common-mode error, worst of five corners | d at ff_105C_1v08 | fit rows at the sign-off corners |
+|---|---|---|---|---|
+| boosters 12/2 um at 1.5 uA (as built) | 0.10 V | 27.0 mV (ff_105C_1v08) | 0.00264 | as in section 30 |
+| boosters 6/2 um at 1.5 uA | | 13.6 mV (ff_105C_1v08) | not run | not run |
+| boosters 3/2 um at 1.5 uA | 0.19 V | 8.3 mV (ss_m40C_1v08) | 0.00194 | halves 0.00085 and ratio 2.42 at ss_m40C_1v08, ratio 3.58 at ss_105C_1v08 |
+| boosters 6/2 um at 3 uA | | 8.2 mV (ff_105C_1v08) | 0.00166 | halves 0.00080 and ratio 2.21 at ss_m40C_1v08 |
+| boosters 3/2 um with the replica 8.6 or 9.1 um wide | | 13.0 or 18.4 mV (ff_105C_1v08) | not run | not run |
+
+The common-mode errors come from ota2_ac at tt_27C_1v20, ss_105C_1v08, ss_m40C_1v08, ff_m40C_1v32 and ff_105C_1v08, the other figures from int2_step at the four sign-off corners and ff_105C_1v08 (schematic, 2026-12-24). The narrower or denser boosters mend the crossing, keep d between 0.00149 and 0.00194 everywhere and keep ota2's gain over the swing at 70.9 dB or more, but each breaks int2_zero_halves at ss_m40C_1v08, a row met as built. No size was therefore taken. The case stays as three rows at ff_105C_1v08 in a configuration of its own (signoff/crossings.toml), and they are listed in signoff/pending until ota2 is mended without that cost.
+
+The int2 fit's consistency rows also missed at two crossings as built: the halves 0.00041 apart at ss_m40C_1v32, and the whole residual 1.72 and 2.22 times a half's at ss_m40C_1v32 and ss_105C_1v08_bcs. d lay between 0.00145 and 0.00174 at the crossings other than ff_105C_1v08. These are listed with section 38's misses.
+
+The output register's dynamic nodes leak most at ff and 105 C. The self-test at +1/4 full scale counted 160 at ff_105C_1v08 (selftest_hi, with ota1 as a schematic, 2026-12-24), so the leak is harmless there.
