@@ -234,6 +234,11 @@ alter vcc1 dc = $&vcc1
 alter vcc2 dc = $&vcc2
 alter vddh dc = $&vsup
 alter vcmh dc = 0.6
+* The held copies' servo loops can take more than the default 100 DC
+* iterations. Without more, the extracted ota1 at ff_m40C_1v32 failed gmin
+* and source stepping under the modulator's tolerances and fell back to a
+* transient op that left the held inputs off VREFN.
+option itl1=1000
 op
 
 * A failed operating point falls back to a transient op, which leaves the

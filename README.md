@@ -49,18 +49,18 @@ The table gives the transistor count of each block of the top level, from `make 
 | DOUT buffer | 4 | 4 |
 | total | 297 | 677 |
 
-T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the configured tolerances (gear, reltol 1e-4, trtol 14), is 20.0 minutes with eight runs in parallel on eight cores, with 165,166 accepted timepoints (521 a clock) and 846,271 Newton iterations (5.1 a timepoint), measured with `.option acct` in a sign-off run of the configuration (`make check`, 2026-12-24). The 18 whole-modulator runs of that sign-off run took 18.7 to 20.9 CPU minutes each, and every one ran to its end. `.ci/run` from a fresh clone the same day gave the same timepoints and iterations, T of 19.6 minutes, runs of 17.9 to 21.8 minutes and SIGNOFF OPEN after 64 minutes. At trtol 7 the same deck gave 22.5 minutes beside two to six other runs and a density within 0.000001 of the trtol 14 run. The first landing took 76.6 minutes with 677 transistors at 12 edge events. The self-tests used to take 52 minutes, because their code models set ngspice's truncation tolerance to xtrtol (default 1), so the configuration sets xtrtol with trtol. A charge tolerance of 3e-13 gives 11.7 minutes but stops with "timestep too small" where the comparator latch regenerates and flips decisions of a few millivolts, so chgtol stays at its default (doc/design_notes.md, sections 22, 23 and 25; tests/cases/comparator_stop.sp reproduces the stop). The fresh-clone `.ci/run` after the zero pair was placed gave 164,511 accepted timepoints and 842,970 Newton iterations for the same run, within 0.4% of the figures above, but 26.3 CPU minutes, 1.87 ms an iteration against 1.42 ms. Two pairs of 30-clock cuts of mod_dc at tt_27C_1v20, run side by side on the circuits before and after that change, took 201 and 207 s against 218 and 188 s for 119,100 and 119,192 iterations, so the circuit's cost did not change and the machine has grown slower. The fresh-clone `.ci/run` after the banks' P1 gates were widened gave 162,436 accepted timepoints, 825,307 Newton iterations and T of 25.1 minutes (22.4 to 26.5 over the 18 whole-modulator runs), so T exceeds its 20-minute budget on this machine and stands in signoff/pending. int2_step takes 10.1 to 11.0 CPU minutes a corner. CI prints the CPU minutes, accepted timepoints and Newton iterations of every bench run, and the transistor count.
+T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the configured tolerances (gear, reltol 1e-4, trtol 14), is 20.0 minutes with eight runs in parallel on eight cores, with 165,166 accepted timepoints (521 a clock) and 846,271 Newton iterations (5.1 a timepoint), measured with `.option acct` in a sign-off run of the configuration (`make check`, 2026-12-24). The 18 whole-modulator runs of that sign-off run took 18.7 to 20.9 CPU minutes each, and every one ran to its end. `.ci/run` from a fresh clone the same day gave the same timepoints and iterations, T of 19.6 minutes, runs of 17.9 to 21.8 minutes and SIGNOFF OPEN after 64 minutes. At trtol 7 the same deck gave 22.5 minutes beside two to six other runs and a density within 0.000001 of the trtol 14 run. The first landing took 76.6 minutes with 677 transistors at 12 edge events. The self-tests used to take 52 minutes, because their code models set ngspice's truncation tolerance to xtrtol (default 1), so the configuration sets xtrtol with trtol. A charge tolerance of 3e-13 gives 11.7 minutes but stops with "timestep too small" where the comparator latch regenerates and flips decisions of a few millivolts, so chgtol stays at its default (doc/design_notes.md, sections 22, 23 and 25; tests/cases/comparator_stop.sp reproduces the stop). The fresh-clone `.ci/run` after the zero pair was placed gave 164,511 accepted timepoints and 842,970 Newton iterations for the same run, within 0.4% of the figures above, but 26.3 CPU minutes, 1.87 ms an iteration against 1.42 ms. Two pairs of 30-clock cuts of mod_dc at tt_27C_1v20, run side by side on the circuits before and after that change, took 201 and 207 s against 218 and 188 s for 119,100 and 119,192 iterations, so the circuit's cost did not change and the machine has grown slower. The fresh-clone `.ci/run` after the banks' P1 gates were widened gave 162,436 accepted timepoints, 825,307 Newton iterations and T of 25.1 minutes (22.4 to 26.5 over the 18 whole-modulator runs), so T exceeds its 20-minute budget on this machine and stands in signoff/pending. The fresh-clone `.ci/run` with the extracted ota1 (2026-12-24) gave 160,301 accepted timepoints, 819,710 Newton iterations and T of 27.5 minutes (25.3 to 31.7 over the 18 whole-modulator runs), 2.0 ms an iteration. int2_step takes 9.6 to 12.4 CPU minutes a run. CI prints the CPU minutes, accepted timepoints and Newton iterations of every bench run, and the transistor count.
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads, except ota1's, which come from its extracted layout (section 2.5); none comes from the model. The ota1 rows come from `signoff sim` runs of ota1_ac on the extracted netlist at the four corners (2026-12-24), which `signoff run signoff/ota1.toml` repeated with SIGNOFF PASS. The comparator offset comes from 30 fixed-seed mismatch samples (comparator, tt_27C_1v20, 2026-12-24). The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The density, power, lowest running virtual ground and self-test rows come from a fresh-clone `.ci/run` after that change (2026-12-24, SIGNOFF OPEN in 80 minutes, with only the unbuilt model, agreement and flow rows and int2_zero_fit at ss_105C_1v08 of signoff/pending failing), which gave the same int2_step figures. The rows of int1, the comparator's decision time, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads, except ota1's, which come from its extracted layout (section 2.5); none comes from the model. The ota1 rows come from `signoff sim` runs of ota1_ac on the extracted netlist at the four corners (2026-12-24), which `signoff run signoff/ota1.toml` repeated with SIGNOFF PASS. The comparator offset comes from 30 fixed-seed mismatch samples (comparator, tt_27C_1v20, 2026-12-24). The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The density, power, lowest running virtual ground and self-test rows come from the fresh-clone `.ci/run` with the extracted ota1 (2026-12-24, 105 minutes), whose modulator configuration ended in SIGNOFF FAIL only because ota1_ac stopped at ff_m40C_1v32 on a held operating point that did not converge (design notes, section 40); every other failed row was listed in signoff/pending, and the int2_step runs gave the same figures as before. The rows of int1, the comparator's decision time, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
-| ones density at +1/4 full scale, clocks 45 to 300 | 0.62488 at ss_105C_1v08 to 0.62495 at ff_m40C_1v32, 0.62490 to 0.62505 in the six mismatch samples | 0.605 to 0.645 | mod_dc, four corners and six samples |
-| supply power, references and IBIAS excluded | 319.0 uW at tt_27C_1v20 (308.9 to 325.0 uW in the samples) | at most 330 uW | mod_dc, tt_27C_1v20 |
-| lowest virtual ground while running | +0.056 V at ss_m40C_1v08 | at least -0.1 V | mod_dc, four corners |
-| self-test counts | 159 to 160, 96 at every corner | 160 and 96 within 6 | selftest_hi, selftest_lo, four corners |
+| ones density at +1/4 full scale, clocks 45 to 300 | 0.62487 at ss_105C_1v08 to 0.62503 at tt_27C_1v20, 0.62489 to 0.62502 in the six mismatch samples | 0.605 to 0.645 | mod_dc, four corners and six samples |
+| supply power, references and IBIAS excluded | 319.1 uW at tt_27C_1v20 | at most 330 uW | mod_dc, tt_27C_1v20 |
+| lowest virtual ground while running | +0.050 V at ss_m40C_1v08 | at least -0.1 V | mod_dc, four corners |
+| self-test counts | 159 to 160, 96 to 97 | 160 and 96 within 6 | selftest_hi, selftest_lo, four corners |
 | ota1 unity-gain frequency, P2 load (P1 load), extracted | 23.3 MHz (25.1 MHz) at ss_105C_1v08, against 25.6 MHz on the schematic | at least 15 MHz | ota1_ac, four corners |
 | ota1 phase margin, lower of P1 and P2, extracted | 88.2 deg at ss_m40C_1v08 | at least 55 deg | ota1_ac, four corners |
 | ota1 common-mode phase margin, extracted | 73.0 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
@@ -111,7 +111,7 @@ The six fixed-seed mismatch samples of the sign-off run were also run on every b
 | switch settling to 0.1%, slowest kind | 11.7 ns | within 150 ns |
 | test levels | +0.2496 to +0.2502, -0.2504 to -0.2496 of full scale | 1/4 within 2% |
 
-The int2 rows come from int2_step with six samples (2026-12-24). The sign-off run judges the int2 zero-pair rows on the same six samples. Section 38 of the design notes covers the two misses.
+The int2 rows come from int2_step with six samples (2026-12-24). The sign-off run judges d and the fit rows on the same six samples, in rows of their own. Section 38 of the design notes covers the two misses.
 
 ### 2.4 Crossings
 

@@ -326,3 +326,9 @@ The common-mode errors come from ota2_ac at tt_27C_1v20, ss_105C_1v08, ss_m40C_1
 The int2 fit's consistency rows also missed at two crossings as built: the halves 0.00041 apart at ss_m40C_1v32, and the whole residual 1.72 and 2.22 times a half's at ss_m40C_1v32 and ss_105C_1v08_bcs. d lay between 0.00145 and 0.00174 at the crossings other than ff_105C_1v08. These are listed with section 38's misses.
 
 The output register's dynamic nodes leak most at ff and 105 C. The self-test at +1/4 full scale counted 160 at ff_105C_1v08 (selftest_hi, with ota1 as a schematic, 2026-12-24), so the leak is harmless there.
+
+## 40. The held copies' operating point in the modulator's configuration
+
+The fresh-clone CI run with the extracted ota1 stopped ota1_ac at ff_m40C_1v32 in the modulator's configuration with "held inputs more than 50 mV from VREFN", while the same extracted netlist passed at that corner in ota1's own configuration. The clocked copy's figures agreed to 10 uV between the two runs, but under the modulator's options the held copies' operating point failed gmin and source stepping, and ngspice's transient fallback left their inputs off VREFN. Fix: the deck allows 1000 DC iterations for that operating point (`option itl1=1000`). More gmin and source steps alone did not converge. ota1_ac then met its three rows at the four corners in both configurations, with the same figures as before (23.3 MHz, 88.2 deg and 73.0 deg at worst, 2026-12-24).
+
+The same CI run showed that a row given samples is judged on the samples alone, so adding samples to the int2 zero-pair rows had dropped their four corners. The samples now have rows of their own (int2_zero_mismatch and the three beside it), as density has density_mismatch.
