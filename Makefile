@@ -17,23 +17,26 @@ BLOCK_BENCHES    := ota1_ac ota2_ac int1_step int2_step comparator clockgen swit
 include tb/counter.mk
 include layout/layout.mk
 
+# The modulator's configuration simulates ota1 extracted from its GDS, so
+# every target that runs it builds the layout first.
+
 # whole modulator, 300 clocks at +1/4 full scale
-typ:
+typ: $(OTA1_GDS)
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner $(TYPICAL) --samples 0 --out build/signoff/typ
 
 # self-test through the ones counter in d_cosim
-selftest: counter-cosim
+selftest: counter-cosim $(OTA1_GDS)
 	$(SIGNOFF) sim $(CONFIG) selftest_hi selftest_lo --corner $(TYPICAL) --out build/signoff/selftest
 
 # whole modulator and amplifiers at every corner, int1 on six mismatch samples
-corners:
+corners: $(OTA1_GDS)
 	$(SIGNOFF) sim $(CONFIG) mod_dc ota1_ac ota2_ac --corner $(CORNERS) --samples 0 --out build/corners/corners
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner $(TYPICAL) --samples 6 --out build/corners/int1_samples
 
 # Each block's shortest bench at the crossings of the ranges, outside CI.
 # The output register's dynamic nodes leak most at ff and 105 C, where the
 # self-test run shows whether its counts hold.
-crossings: counter-cosim
+crossings: counter-cosim $(OTA1_GDS)
 	$(SIGNOFF) sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks
 	$(SIGNOFF) sim $(CROSSINGS) selftest_hi --corner ff_105C_1v08 --samples 0 --out build/crossings/register
 
