@@ -23,7 +23,7 @@ The figure shows the signal path and the blocks of the top level (spice/semvoice
                                                       |
                                                       +--> DOUT
   CLK, RST_N --> [ clockgen ]  P1 P1N P1E, P2 P2N P2E, P1A/P1B P2A/P2B (even/odd banks) and complements
-  IBIAS      --> [ bias ]      5 uA to each OTA
+  IBIAS 10 uA --> [ bias ]      5 uA to each OTA
 ```
 
 Every mid-rail switch is a transmission gate driven by a phase and its complement. All capacitors of one integrator side share one bottom-plate node, which P1E joins to VREFN and P2E to the virtual ground, so both virtual grounds sit at a common mode of 0.3 V and stay above VSS through the transfer kicks. int2 holds the output register, which takes D at the end of P1 and shows it on Y as P2 rises, and makes the DAC gating that int1 and B4 read. The comparator evaluates while P2N is high.
@@ -31,6 +31,20 @@ Every mid-rail switch is a transmission gate driven by a phase and its complemen
 Each early phase rises and falls at least 1 ns before its main phase, so a bottom plate is joined before its top plate moves and released before its top plate is released. A clock has eight distinct edge events: on each CLK edge one early phase falls, its main phase follows, and after the non-overlap gap the other early phase and its main phase rise. The complements, bank phases, divider, strobe and capture ride on those edges.
 
 RST_N resets the bank divider, the output register and both integrators, whose virtual grounds are held at VREFN and whose outputs are shorted together. The clock must run while RST_N is low for the switched-capacitor CMFB loops to settle and the divider to clear; the benches hold RST_N low for 16 clocks after the supply ramp.
+
+Every figure in section 2 holds at the conditions in this table.
+
+| pin | condition |
+|---|---|
+| VDD, VSS | supply, 1.08 to 1.32 V |
+| VREFP, VREFN | 0.9 V and 0.3 V; full scale is VREFP - VREFN |
+| VCM | 0.6 V |
+| INP, INN | common mode 0.6 V, differential within +/-0.6 V |
+| IBIAS | 10 uA into the pin; the bias block gives 5 uA to each OTA |
+| CLK | 2.8224 MHz, 50% duty |
+| RST_N | low for 16 clocks with CLK running after the supply ramp |
+| TEST, LEVEL | TEST high selects the internal level, LEVEL high +1/4 and low -1/4 of full scale |
+| DOUT | the output bit, read at the rising CLK edge |
 
 ## 2. Results
 
