@@ -332,3 +332,7 @@ The output register's dynamic nodes leak most at ff and 105 C. The self-test at 
 The fresh-clone CI run with the extracted ota1 stopped ota1_ac at ff_m40C_1v32 in the modulator's configuration with "held inputs more than 50 mV from VREFN", while the same extracted netlist passed at that corner in ota1's own configuration. The clocked copy's figures agreed to 10 uV between the two runs, but under the modulator's options the held copies' operating point failed gmin and source stepping, and ngspice's transient fallback left their inputs off VREFN. Fix: the deck allows 1000 DC iterations for that operating point (`option itl1=1000`). More gmin and source steps alone did not converge. ota1_ac then met its three rows at the four corners in both configurations, with the same figures as before (23.3 MHz, 88.2 deg and 73.0 deg at worst, 2026-12-24).
 
 The same CI run showed that a row given samples is judged on the samples alone, so adding samples to the int2 zero-pair rows had dropped their four corners. The samples now have rows of their own (int2_zero_mismatch and the three beside it), as density has density_mismatch.
+
+## 41. CI over its 100-minute budget on a slower machine
+
+The fresh-clone `.ci/run` of the README's operating-conditions change (2026-12-26, 8 cores) ended with rc 0 after 107.5 minutes, against the 100-minute budget of the plan's section on simulation time. It ran the same configurations as the run of section 40, which took 86.5 minutes. T did the same 819,710 Newton iterations in 29.6 CPU minutes against 27.5, at 2.16 ms an iteration against 2.0, and the other long runs rose alike (mod_dc 28.3 to 31.1, self-tests 29.3 to 31.8, int2_step 9.8 to 11.8 CPU minutes). Cause: the machine runs each iteration more slowly; the circuit's work did not change. No fix was made in this change, which touches the documents alone. make check runs the crossings' configuration (9.0 minutes on two cores, six idle) before the modulator's, so running the two side by side is the first step in reach, an estimate of most of those 9 minutes that no run has measured; the rest needs the transistor-events of simulation_time. Both stand in signoff/pending (ci_time, simulation_time).
