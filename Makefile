@@ -17,26 +17,26 @@ BLOCK_BENCHES    := ota1_ac ota2_ac int1_step int2_step comparator clockgen swit
 include tb/counter.mk
 include layout/layout.mk
 
-# The modulator's configuration simulates ota1 extracted from its GDS, so
-# every target that runs it builds the layout first.
+# The modulator's configuration simulates ota1 extracted from its GDS with
+# its fingers merged, so every target that runs it builds that first.
 
 # whole modulator, 300 clocks at +1/4 full scale
-typ: $(OTA1_GDS)
+typ: $(OTA1_MERGED)
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner $(TYPICAL) --samples 0 --out build/signoff/typ
 
 # self-test through the ones counter in d_cosim
-selftest: counter-cosim $(OTA1_GDS)
+selftest: counter-cosim $(OTA1_MERGED)
 	$(SIGNOFF) sim $(CONFIG) selftest_hi selftest_lo --corner $(TYPICAL) --out build/signoff/selftest
 
 # whole modulator and amplifiers at every corner, int1 on six mismatch samples
-corners: $(OTA1_GDS)
+corners: $(OTA1_MERGED)
 	$(SIGNOFF) sim $(CONFIG) mod_dc ota1_ac ota2_ac --corner $(CORNERS) --samples 0 --out build/corners/corners
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner $(TYPICAL) --samples 6 --out build/corners/int1_samples
 
 # Each block's shortest bench at the crossings of the ranges, outside CI.
 # The output register's dynamic nodes leak most at ff and 105 C, where the
 # self-test run shows whether its counts hold.
-crossings: counter-cosim $(OTA1_GDS)
+crossings: counter-cosim $(OTA1_MERGED)
 	$(SIGNOFF) sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks
 	$(SIGNOFF) sim $(CROSSINGS) selftest_hi --corner ff_105C_1v08 --samples 0 --out build/crossings/register
 
@@ -49,16 +49,19 @@ transistors:
 	python3 tools/transistors.py spice/semvoicemod.sp
 
 # Every row of the three configurations, then the CPU minutes and the open
-# items. Only SIGNOFF PASS or OPEN from each lets the target pass.
-check: test counter-cosim $(OTA1_GDS)
+# items. ota1's and the crossings' configurations run beside the
+# modulator's, whose last runs leave cores idle, and their logs follow its
+# own. Only SIGNOFF PASS or OPEN from each lets the target pass.
+check: test counter-cosim $(OTA1_MERGED)
 	@mkdir -p build
-	$(SIGNOFF) run $(OTA1_CONFIG) 2>&1 | tee build/signoff_ota1.log; \
-	$(SIGNOFF) run $(CROSSING_ROWS) 2>&1 | tee build/signoff_crossings.log; \
+	$(SIGNOFF) run $(OTA1_CONFIG) > build/signoff_ota1.log 2>&1 & ota1=$$!; \
+	$(SIGNOFF) run $(CROSSING_ROWS) > build/signoff_crossings.log 2>&1 & crossings=$$!; \
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	wait $$ota1 $$crossings; \
+	cat build/signoff_ota1.log build/signoff_crossings.log; \
 	python3 tools/cpu_minutes.py build/signoff/semvoicemod; \
 	python3 tools/transistors.py spice/semvoicemod.sp; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	tail -n 1 build/signoff_ota1.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && \
 	tail -n 1 build/signoff_crossings.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
-

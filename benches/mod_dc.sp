@@ -42,8 +42,13 @@ RLVL   level  0  1k
 XDUT   vdd  0  inp  inn  vrefp  vrefn  vcm  ibias  clk  rst_n  test  level  dout  semvoicemod
 CLD    dout   0  50f
 
-* The configuration's tolerances hold (reltol 1e-4, trtol 14). A looser
-* reltol or chgtol made the run stop with "timestep too small" (design notes).
+* The whole-modulator runs take a truncation tolerance of 30, where the
+* configuration's 14 holds for the short benches: fewer Newton iterations,
+* and the comparator's stop reproducer decides as at 14 at four corners. A
+* looser reltol or chgtol made runs stop with "timestep too small" or flip
+* decisions (design notes). This deck holds no code model, so xtrtol does
+* not apply to it.
+.option trtol=30
 .option acct
 .save v(dout) i(vdd) v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.xint2.vgp) v(xdut.xint2.vgn)
 .tran 4n {t0+301*per}

@@ -72,8 +72,10 @@ RCNT   count  0  1meg
 * Clock 1 is the CLK rise at t0 and clock 300 the rise at t0+299*per.
 .option acct
 .save v(count)
-* The configuration's tolerances hold (reltol 1e-4, trtol 14). A looser
-* reltol or chgtol made the run stop with "timestep too small" (design notes).
+* The whole-modulator runs take a truncation tolerance of 30. This deck
+* holds code models, in which ngspice takes xtrtol in place of trtol and
+* keeps the first xtrtol it reads, so the configuration sets it (design
+* notes).
 .tran 4n {t0+301*per}
 .meas tran count find v(count) at={t0+300.5*per}
 .end
