@@ -9,6 +9,7 @@ SIGNOFF          ?= signoff
 CORNERS          := tt_27C_1v20,ss_105C_1v08,ss_m40C_1v08,ff_m40C_1v32
 CROSSINGS        := benches/crossing_corners.toml
 CROSSING_ROWS    := signoff/crossings.toml
+INT1_CONFIG      := signoff/int1_typ.toml
 CROSSING_CORNERS := ss_m40C_1v32,ff_105C_1v08,ss_105C_1v08_bcs,ff_m40C_1v32_wcs
 BLOCK_BENCHES    := ota1_ac ota2_ac int1_step int2_step comparator clockgen switch testmux
 
@@ -48,20 +49,22 @@ test:
 transistors:
 	python3 tools/transistors.py spice/semvoicemod.sp
 
-# Every row of the three configurations, then the CPU minutes and the open
-# items. ota1's and the crossings' configurations run beside the
-# modulator's, whose last runs leave cores idle, and their logs follow its
-# own. Only SIGNOFF PASS or OPEN from each lets the target pass.
+# Every row of the four configurations, then the CPU minutes and the open
+# items. ota1's, the int1 fault's and the crossings' configurations run
+# beside the modulator's, whose last runs leave cores idle, and their logs
+# follow its own. Only SIGNOFF PASS or OPEN from each lets the target pass.
 check: test counter-cosim $(OTA1_MERGED)
 	@mkdir -p build
 	$(SIGNOFF) run $(OTA1_CONFIG) > build/signoff_ota1.log 2>&1 & ota1=$$!; \
+	$(SIGNOFF) run $(INT1_CONFIG) > build/signoff_int1.log 2>&1 & int1=$$!; \
 	$(SIGNOFF) run $(CROSSING_ROWS) > build/signoff_crossings.log 2>&1 & crossings=$$!; \
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; \
-	wait $$ota1 $$crossings; \
-	cat build/signoff_ota1.log build/signoff_crossings.log; \
+	wait $$ota1 $$int1 $$crossings; \
+	cat build/signoff_ota1.log build/signoff_int1.log build/signoff_crossings.log; \
 	python3 tools/cpu_minutes.py build/signoff/semvoicemod; \
 	python3 tools/transistors.py spice/semvoicemod.sp; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	tail -n 1 build/signoff_ota1.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && \
+	tail -n 1 build/signoff_int1.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && \
 	tail -n 1 build/signoff_crossings.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'

@@ -63,19 +63,19 @@ The table gives the transistor count of each block of the top level, from `make 
 | DOUT buffer | 4 | 4 |
 | total | 297 | 677 |
 
-T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the configured tolerances (gear, reltol 1e-4, trtol 14), is 20.0 minutes with eight runs in parallel on eight cores, with 165,166 accepted timepoints (521 a clock) and 846,271 Newton iterations (5.1 a timepoint), measured with `.option acct` in a sign-off run of the configuration (`make check`, 2026-12-24). The 18 whole-modulator runs of that sign-off run took 18.7 to 20.9 CPU minutes each, and every one ran to its end. `.ci/run` from a fresh clone the same day gave the same timepoints and iterations, T of 19.6 minutes, runs of 17.9 to 21.8 minutes and SIGNOFF OPEN after 64 minutes. At trtol 7 the same deck gave 22.5 minutes beside two to six other runs and a density within 0.000001 of the trtol 14 run. The first landing took 76.6 minutes with 677 transistors at 12 edge events. The self-tests used to take 52 minutes, because their code models set ngspice's truncation tolerance to xtrtol (default 1), so the configuration sets xtrtol with trtol. A charge tolerance of 3e-13 gives 11.7 minutes but stops with "timestep too small" where the comparator latch regenerates and flips decisions of a few millivolts, so chgtol stays at its default (doc/design_notes.md, sections 22, 23 and 25; tests/cases/comparator_stop.sp reproduces the stop). The fresh-clone `.ci/run` after the zero pair was placed gave 164,511 accepted timepoints and 842,970 Newton iterations for the same run, within 0.4% of the figures above, but 26.3 CPU minutes, 1.87 ms an iteration against 1.42 ms. Two pairs of 30-clock cuts of mod_dc at tt_27C_1v20, run side by side on the circuits before and after that change, took 201 and 207 s against 218 and 188 s for 119,100 and 119,192 iterations, so the circuit's cost did not change and the machine has grown slower. The fresh-clone `.ci/run` after the banks' P1 gates were widened gave 162,436 accepted timepoints, 825,307 Newton iterations and T of 25.1 minutes (22.4 to 26.5 over the 18 whole-modulator runs), so T exceeds its 20-minute budget on this machine and stands in signoff/pending. The fresh-clone `.ci/run` with the extracted ota1 (2026-12-24) gave 160,301 accepted timepoints, 819,710 Newton iterations and T of 27.5 minutes (25.3 to 31.7 over the 18 whole-modulator runs), 2.0 ms an iteration. int2_step takes 9.6 to 12.4 CPU minutes a run. CI prints the CPU minutes, accepted timepoints and Newton iterations of every bench run, and the transistor count.
+T, the time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the configured tolerances (gear, reltol 1e-4, trtol 30 for the whole-modulator runs and 14 for the short benches), took 676,223 Newton iterations and 127,211 accepted timepoints in 27.8 minutes in the fresh-clone `.ci/run` of b9893e5 (2026-12-26), against the 20-minute budget; that first wave of eight mod_dc runs shared the eight cores with the crossings' and ota1's runs, and the same deck took 23.2 to 23.7 minutes in the second wave. The minutes are ngspice's analysis time of each run. T stands in signoff/pending (simulation_time). CI prints each bench run's minutes, accepted timepoints and Newton iterations, and the transistor count. The history of T and of CI's time is in the design notes, section 43.
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads, except ota1's, which come from its extracted layout (section 2.5); none comes from the model. The ota1 rows come from `signoff sim` runs of ota1_ac on the extracted netlist at the four corners (2026-12-24), which `signoff run signoff/ota1.toml` repeated with SIGNOFF PASS. The comparator offset comes from 30 fixed-seed mismatch samples (comparator, tt_27C_1v20, 2026-12-24). The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The density, power, lowest running virtual ground and self-test rows come from the fresh-clone `.ci/run` with the extracted ota1 (2026-12-24, 105 minutes), whose modulator configuration ended in SIGNOFF FAIL only because ota1_ac stopped at ff_m40C_1v32 on a held operating point that did not converge (design notes, section 40); every other failed row was listed in signoff/pending, and the int2_step runs gave the same figures as before. The rows of int1, the comparator's decision time, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads, except ota1's, which come from its extracted layout with the parallel fingers merged (section 2.5); none comes from the model. The ota1, int1, density, power, lowest running virtual ground and self-test rows come from the fresh-clone `.ci/run` of b9893e5 (2026-12-26, 86.6 minutes, rc 0), in which the modulator's configuration ended in SIGNOFF OPEN with every failed row listed in signoff/pending and ota1's configuration in SIGNOFF PASS. The comparator offset comes from 30 fixed-seed mismatch samples (comparator, tt_27C_1v20, 2026-12-24). The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The int2_step runs of that run gave the same figures as in the runs above. The rows of the comparator's decision time, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|
-| ones density at +1/4 full scale, clocks 45 to 300 | 0.62487 at ss_105C_1v08 to 0.62503 at tt_27C_1v20, 0.62489 to 0.62502 in the six mismatch samples | 0.605 to 0.645 | mod_dc, four corners and six samples |
+| ones density at +1/4 full scale, clocks 45 to 300 | 0.62489 at ss_m40C_1v08 to 0.62504 at ss_105C_1v08, 0.62490 to 0.62504 in the six mismatch samples | 0.605 to 0.645 | mod_dc, four corners and six samples |
 | supply power, references and IBIAS excluded | 319.1 uW at tt_27C_1v20 | at most 330 uW | mod_dc, tt_27C_1v20 |
-| lowest virtual ground while running | +0.050 V at ss_m40C_1v08 | at least -0.1 V | mod_dc, four corners |
-| self-test counts | 159 to 160, 96 to 97 | 160 and 96 within 6 | selftest_hi, selftest_lo, four corners |
-| ota1 unity-gain frequency, P2 load (P1 load), extracted | 23.3 MHz (25.1 MHz) at ss_105C_1v08, against 25.6 MHz on the schematic | at least 15 MHz | ota1_ac, four corners |
+| lowest virtual ground while running | +0.048 V at ss_m40C_1v08 | at least -0.1 V | mod_dc, four corners |
+| self-test counts | 160, 96 to 97 | 160 and 96 within 6 | selftest_hi, selftest_lo, four corners |
+| ota1 unity-gain frequency, P2 load (P1 load), extracted | 23.7 MHz (25.8 MHz) at ss_105C_1v08, against 25.6 MHz on the schematic | at least 15 MHz | ota1_ac, four corners |
 | ota1 phase margin, lower of P1 and P2, extracted | 88.2 deg at ss_m40C_1v08 | at least 55 deg | ota1_ac, four corners |
 | ota1 common-mode phase margin, extracted | 73.0 deg at ss_105C_1v08 | at least 55 deg | ota1_ac, four corners |
 | ota1 DC gain, over the output swing | 70.6 dB at ss_m40C_1v08, 63.1 dB over the swing there | 60 dB | ota1_ac, four corners |
@@ -89,8 +89,8 @@ Every figure below comes from schematic transistors with estimated wire loads, e
 | ota2 P2 and P1 settling, single-pole estimates with the bench's ideal capacitors | 0.32% and 0.09% at ss_105C_1v08 | 1.5% and 1% | ota2_ac, four corners |
 | ota2 power | 205.8 uW at tt_27C_1v20 | 215 uW | ota2_ac |
 | int1 A0 and B0 | 0.0996 and 0.0996 at every corner | 0.1 within 2% | int1_step, four corners |
-| int1 third-order term and the HD3 it implies at -6 dBFS | 1.1e-4, -83.2 dB at tt_27C_1v20 (-91.6 dB at ff_m40C_1v32) | | int1_step, four corners |
-| int1 lowest virtual ground and bottom plate | +0.012 V and +0.010 V at ss_105C_1v08 | at least -0.1 V | int1_step, four corners |
+| int1 third-order term and the HD3 it implies at -6 dBFS | 1.1e-4, -83.1 dB at ss_m40C_1v08 (-85.1 to -97.9 dB at the other corners) | | int1_step, four corners |
+| int1 lowest virtual ground and bottom plate | +0.011 V and +0.008 V at ss_105C_1v08 | at least -0.1 V | int1_step, four corners |
 | int2 B1, B2 | 0.9945 to 1.0064, 0.9944 to 1.0077 | 1 within 3% | int2_step, four corners |
 | int2 A1, C0 | 0.1484, 0.0991 at ss_105C_1v08 (lowest) | 0.15, 0.1 within 3% | int2_step, four corners |
 | int2 B3, B4 | 0.1485 to 0.1503, 0.0994 to 0.0999 | 0.15, 0.1 within 3% | int2_step, four corners |
@@ -110,13 +110,13 @@ Every figure below comes from schematic transistors with estimated wire loads, e
 
 ### 2.3 Mismatch
 
-The six fixed-seed mismatch samples of the sign-off run were also run on every block bench at tt_27C_1v20 (`signoff sim` with six samples, 2026-12-24, schematic apart from the extracted ota1). The table gives the range of each figure with a row over the six samples.
+The six fixed-seed mismatch samples of the sign-off run were also run on every block bench at tt_27C_1v20 (`signoff sim` with six samples, schematic apart from the extracted ota1; int1_step and ota1_ac on the merged ota1, 2026-12-26, the other benches 2026-12-24). The table gives the range of each figure with a row over the six samples.
 
 | figure | range over six samples | limit |
 |---|---|---|
-| int1 A0, B0 | 0.09955 to 0.09963 | 0.1 within 2% |
-| int1 lowest virtual ground, bottom plate | +0.014 V, +0.011 V | at least -0.1 V |
-| ota1 unity-gain frequency, phase margin, common-mode phase margin (extracted) | 28.1 to 30.0 MHz, 89.6 deg, 74.3 deg | 15 MHz, 55 deg, 55 deg |
+| int1 A0, B0 | 0.09956 to 0.09963 | 0.1 within 2% |
+| int1 lowest virtual ground, bottom plate | +0.010 V, +0.007 V | at least -0.1 V |
+| ota1 unity-gain frequency, phase margin, common-mode phase margin (extracted) | 28.6 to 30.7 MHz, 89.7 deg, 74.3 deg | 15 MHz, 55 deg, 55 deg |
 | ota2 gain over the swing, phase margin, common-mode phase margin | 83.2 dB, 102.8 deg, 91.0 deg | 66 dB, 55 deg, 55 deg |
 | int2 d = B2 - B1 | 0.00154 to 0.00184 | 0.0008 to 0.0026 |
 | int2 halves apart, whole residual over a half's | up to 0.00049 (sample 4), up to 1.62 (sample 6) | 0.0004, 1.5 (listed in signoff/pending) |
@@ -129,14 +129,14 @@ The int2 rows come from int2_step with six samples (2026-12-24). The sign-off ru
 
 ### 2.4 Crossings
 
-Each block's shortest bench was run once at four crossings of the specification's ranges (`make crossings`, 2026-12-24, schematic apart from the extracted ota1): slow and cold at the top supply (ss_m40C_1v32), fast and hot at the bottom supply (ff_105C_1v08, with bcs passives), and the passives' corners against the transistors' (ss_105C_1v08_bcs, ff_m40C_1v32_wcs). The sign-off corners already hold slow devices at the bottom supply, both hot and cold. The table gives each block's main figures.
+Each block's shortest bench was run once at four crossings of the specification's ranges (`make crossings`, 2026-12-24, schematic apart from the extracted ota1; int1_step and ota1_ac again on the merged ota1, 2026-12-26): slow and cold at the top supply (ss_m40C_1v32), fast and hot at the bottom supply (ff_105C_1v08, with bcs passives), and the passives' corners against the transistors' (ss_105C_1v08_bcs, ff_m40C_1v32_wcs). The sign-off corners already hold slow devices at the bottom supply, both hot and cold. The table gives each block's main figures.
 
 | bench | ss_m40C_1v32 | ff_105C_1v08 | ss_105C_1v08_bcs | ff_m40C_1v32_wcs |
 |---|---|---|---|---|
-| ota1_ac (extracted): unity-gain frequency, phase margin, common-mode phase margin | 35.1 MHz, 89.4 deg, 79.4 deg | 24.5 MHz, 89.2 deg, 68.2 deg | 26.9 MHz, 90.0 deg, 69.3 deg | 34.8 MHz, 89.2 deg, 79.2 deg |
+| ota1_ac (extracted): unity-gain frequency, phase margin, common-mode phase margin | 35.7 MHz, 89.4 deg, 79.2 deg | 25.0 MHz, 89.1 deg, 68.2 deg | 27.4 MHz, 89.9 deg, 69.4 deg | 35.3 MHz, 89.2 deg, 79.0 deg |
 | ota1_ac: gain over the swing, noise | 64.5 dB, 8.9 uV | 63.6 dB, 11.5 uV | 63.3 dB, 12.2 uV | 73.5 dB, 8.4 uV |
 | ota2_ac: output common-mode error, gain over the swing | 5.7 mV, 86.8 dB | 27.0 mV, stopped on its 10 mV check | 6.1 mV, 70.7 dB | 2.6 mV, 86.9 dB |
-| int1_step: A0, B0, lowest bottom plate | 0.0995, 0.0995, -0.003 V | 0.0997, 0.0997, +0.030 V | 0.0997, 0.0997, +0.027 V | 0.0996, 0.0996, +0.005 V |
+| int1_step: A0, B0, lowest bottom plate | 0.0995, 0.0995, -0.005 V | 0.0997, 0.0997, +0.026 V | 0.0997, 0.0997, +0.023 V | 0.0996, 0.0996, +0.001 V |
 | int2_step: d, halves apart, whole residual over a half's | 0.00145, 0.00041, 1.72 | 0.00264, 0.00034, 1.39 | 0.00174, 0.00003, 2.22 | 0.00155, 0.00027, 1.15 |
 | int2_step: P2 residual, lowest virtual ground | 0.03%, +0.124 V | 0.08%, +0.176 V | 0.30%, +0.184 V | 0.02%, +0.148 V |
 | comparator: decision time at 1 mV | 0.89 ns | 0.92 ns | 1.46 ns | 0.59 ns |
@@ -152,7 +152,7 @@ ota1 with its switched-capacitor CMFB is drawn by layout/ota1.tcl in Magic from 
 
 ![ota1 layout](doc/ota1_layout.png)
 
-`signoff run signoff/ota1.toml` (2026-12-24) found no DRC error in the kit's KLayout deck, matched the layout to spice/ota1.sp, extracted 819 fF of wiring capacitance, met ota1_ugf, ota1_pm and ota1_cm_pm at the four corners on the extracted netlist, caught the planted missing via in LVS and ended in SIGNOFF PASS. The whole-modulator runs simulate the same extracted ota1.
+Magic extracts each drawn finger and dummy as a device of its own, 103 against the schematic's 31. `make layout` merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py: summed w, ad, as, pd and ps, ng the finger count, no m=), drops the four shorted dummies and keeps every extracted capacitor, and both configurations simulate that netlist through ota1's extracted key. The kit's model divides a device's outer fringe capacitance by its finger count, so the merged netlist gives ota1 about 1.7% more unity-gain frequency than the unmerged one (23.70 against 23.32 MHz at ss_105C_1v08). In the fresh-clone `.ci/run` of b9893e5 (2026-12-26) `signoff run signoff/ota1.toml` found no DRC error in the kit's KLayout deck, matched the layout to spice/ota1.sp, kept 819 fF of wiring capacitance, met ota1_ugf, ota1_pm and ota1_cm_pm at the four corners on the merged netlist, caught the planted missing via in LVS and ended in SIGNOFF PASS. The whole-modulator runs simulate the same netlist.
 
 ## 3. Setting up and running
 
@@ -174,11 +174,11 @@ make check
 | `make counter-tb` | the counter's self-checking testbench and reset test in Icarus |
 | `make test` | the unit tests of the measurement scripts |
 | `make transistors` | the transistor count of each block |
-| `make layout` | the ota1 layout from layout/ota1.tcl, its extraction and LVS, then DRC and ota1_ac at every corner on the extracted netlist |
+| `make layout` | the ota1 layout from layout/ota1.tcl, Magic's extraction with its parallel fingers merged (layout/merge_fingers.py), LVS, then DRC and ota1_ac at every corner on the merged netlist |
 | `make layout-png` | the layout picture doc/ota1_layout.png from the built GDS (layout/plot.py) |
 | `make corners` | mod_dc, ota1_ac and ota2_ac at every corner, and int1_step on six mismatch samples |
 | `make crossings` | each block's shortest bench at the four crossings of section 2.4, and the self-test at ff_105C_1v08 |
-| `make check` | all of the above that CI needs, through `signoff run` on signoff/ota1.toml, signoff/crossings.toml and signoff/semvoicemod.toml, then the open items |
+| `make check` | all of the above that CI needs, through `signoff run` on signoff/semvoicemod.toml with signoff/ota1.toml, signoff/int1_typ.toml and signoff/crossings.toml beside it, then the open items |
 
 ## 4. Files
 
@@ -188,8 +188,8 @@ make check
 | rtl/ | the ones counter |
 | tb/ | the counter's testbench, its d_cosim wrapper and make rules |
 | benches/ | plain ngspice decks, one per bench, the step-response fit and the configuration of the crossing corners |
-| layout/ | the Magic script that draws ota1, its make rules and the picture script |
-| signoff/ | the sign-off configurations (semvoicemod.toml for the modulator, ota1.toml of kind analog for the drawn ota1, crossings.toml for the case kept from the crossings), the locked limits (semvoicemod.limits.toml, ota1.limits.toml) and the open items |
+| layout/ | the Magic script that draws ota1, its make rules, the finger-merging script and the picture script |
+| signoff/ | the sign-off configurations (semvoicemod.toml for the modulator, ota1.toml of kind analog for the drawn ota1, int1_typ.toml for the planted int1 fault and its row, crossings.toml for the case kept from the crossings), the locked limits (semvoicemod.limits.toml, ota1.limits.toml) and the open items |
 | tests/ | unit tests, the planted faults and, in cases/, the reproducer of the tolerance stop with its configuration |
 | tools/ | the CPU-minute report and the transistor count |
 | doc/ | the design review, the design notes and the layout picture |

@@ -336,3 +336,21 @@ The same CI run showed that a row given samples is judged on the samples alone, 
 ## 41. CI over its 100-minute budget on a slower machine
 
 The fresh-clone `.ci/run` of the README's operating-conditions change (2026-12-26, 8 cores) ended with rc 0 after 107.5 minutes, against the 100-minute budget of the plan's section on simulation time. It ran the same configurations as the run of section 40, which took 86.5 minutes. T did the same 819,710 Newton iterations in 29.6 CPU minutes against 27.5, at 2.16 ms an iteration against 2.0, and the other long runs rose alike (mod_dc 28.3 to 31.1, self-tests 29.3 to 31.8, int2_step 9.8 to 11.8 CPU minutes). Cause: the machine runs each iteration more slowly; the circuit's work did not change. No fix was made in this change, which touches the documents alone. make check runs the crossings' configuration (9.0 minutes on two cores, six idle) before the modulator's, so running the two side by side is the first step in reach, an estimate of most of those 9 minutes that no run has measured; the rest needs the transistor-events of simulation_time. Both stand in signoff/pending (ci_time, simulation_time).
+
+## 42. CI stopped at 120 minutes
+
+CI's run of 21d0fc9, the README's operating-conditions change, was stopped at 120 minutes, after the modulator's rows and before its faults had ended, so nothing of it landed. The same configurations had taken 107.5 minutes from a fresh clone here (section 41), so CI's machine ran at least an eighth slower, and this machine's own speed moved by a fifth within the day. The work itself had to shrink. Three causes of work that no row needs were found.
+
+Magic extracts each drawn finger and dummy of ota1 as a device of its own, 103 against the schematic's 31, so every transient that holds ota1 evaluated 369 PSP devices at each Newton iteration in place of 297, and device evaluation is 90% of the time (mod_dc at tt_27C_1v20: 1,589 of 1,773 s in matrix load). Fix: `make layout` merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py: summed w, ad, as, pd and ps, ng the finger count, no m=), drops the four shorted dummies and keeps every extracted capacitor, and ota1's extracted key points both configurations at that netlist. `signoff extract` hands back the project's own netlist once the key is set, and writes nothing for a layout that does not match, which would fail the planted layout fault's build, so the make rule takes Magic's netlist from the pex check of a configuration without the key, and the fault's build remakes the merged netlist. The kit's model divides a device's outer fringe capacitance by its finger count, so the merged ota1 has a little less gate-drain and gate-source capacitance and about 1.7% more unity-gain frequency (23.70 against 23.32 MHz at ss_105C_1v08).
+
+The whole-modulator runs used the truncation tolerance of the step benches, which need it for d. Fix: mod_dc sets trtol 30 for itself, and the configuration sets xtrtol 30, which in a circuit with a code model ngspice takes in place of trtol; only the self-tests hold code models, so every short bench keeps trtol 14. Before it was taken, the comparator's stop reproducer (tests/cases/comparator_stop.sp at the default chgtol, trtol 30) was run at zero input and at -10 mV at the four corners (`signoff sim`, 2026-12-26): all eight runs ended, the mean v(q) at -10 mV was 11 to 15 uV, so Q was low at every strobe, and at zero input it was 0.4996 to 0.4998 of VDD. trtol 40 and a 20 ns step limit had stopped or flipped decisions on the same reproducer in runs of the unlanded work, so they were not taken. In the fresh-clone run below, all 18 whole-modulator runs ended; mod_dc at tt_27C_1v20 took 676,223 Newton iterations and 127,211 accepted timepoints against 819,710 and 160,301 at trtol 14, and selftest_hi there 676,621 against 820,431. The densities lay within 0.00017 of the trtol 14 run (0.624894 to 0.625044 against 0.624871 to 0.625033 over the four corners and six samples; the plan allows 0.003), the power within 0.01 uW (319.104 uW), the self-tests counted 160 and 96 to 97 (159 to 160 and 96 to 97 before), and the lowest running virtual ground was 2.7 mV lower (+0.048 V at ss_m40C_1v08), with the merged ota1 in place as well.
+
+make check ran ota1's and the crossings' configurations before the modulator's, the crossings' on two cores while six stood idle. Fix: the three run side by side. The planted int1 fault reran int1_step at four corners after the modulator's last row, 5.9 minutes with four cores idle. Fix: the fault and a row of its own at tt_27C_1v20 (int1_b0_typ) moved to signoff/int1_typ.toml, which also runs beside the modulator's (`signoff run signoff/int1_typ.toml`: SIGNOFF PASS, the row in 274 s and the fault caught in 299 s, 2026-12-26).
+
+The fresh-clone `.ci/run` of b9893e5, which held the first three fixes (empty HOME, CI=true, the lock beside it, 8 cores, 2026-12-26), gave rc 0 after 86.6 minutes and 641 CPU minutes (38,456 s of user time): the modulator's rows 80.6 minutes and its faults 5.9, ota1 SIGNOFF PASS, the crossings and the modulator SIGNOFF OPEN with every failed row listed. mod_dc took 23.2 to 28.5 minutes a run, self-tests 21.4 to 24.0, int2_step 10.8 to 13.3 and int1_step 4.6 to 5.0. The first wave of eight mod_dc runs shared the cores with the crossings' and ota1's runs and took 2.47 ms of wall time a Newton iteration, against 2.07 ms for the same deck in the second wave.
+
+## 43. Run-time history
+
+This paragraph stood in the README's results until the fixes of section 42. It records T run by run, with the machine's speed at each.
+
+T, the CPU time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the configured tolerances (gear, reltol 1e-4, trtol 14), is 20.0 minutes with eight runs in parallel on eight cores, with 165,166 accepted timepoints (521 a clock) and 846,271 Newton iterations (5.1 a timepoint), measured with `.option acct` in a sign-off run of the configuration (`make check`, 2026-12-24). The 18 whole-modulator runs of that sign-off run took 18.7 to 20.9 CPU minutes each, and every one ran to its end. `.ci/run` from a fresh clone the same day gave the same timepoints and iterations, T of 19.6 minutes, runs of 17.9 to 21.8 minutes and SIGNOFF OPEN after 64 minutes. At trtol 7 the same deck gave 22.5 minutes beside two to six other runs and a density within 0.000001 of the trtol 14 run. The first landing took 76.6 minutes with 677 transistors at 12 edge events. The self-tests used to take 52 minutes, because their code models set ngspice's truncation tolerance to xtrtol (default 1), so the configuration sets xtrtol with trtol. A charge tolerance of 3e-13 gives 11.7 minutes but stops with "timestep too small" where the comparator latch regenerates and flips decisions of a few millivolts, so chgtol stays at its default (sections 22, 23 and 25; tests/cases/comparator_stop.sp reproduces the stop). The fresh-clone `.ci/run` after the zero pair was placed gave 164,511 accepted timepoints and 842,970 Newton iterations for the same run, within 0.4% of the figures above, but 26.3 CPU minutes, 1.87 ms an iteration against 1.42 ms. Two pairs of 30-clock cuts of mod_dc at tt_27C_1v20, run side by side on the circuits before and after that change, took 201 and 207 s against 218 and 188 s for 119,100 and 119,192 iterations, so the circuit's cost did not change and the machine has grown slower. The fresh-clone `.ci/run` after the banks' P1 gates were widened gave 162,436 accepted timepoints, 825,307 Newton iterations and T of 25.1 minutes (22.4 to 26.5 over the 18 whole-modulator runs), so T exceeds its 20-minute budget on this machine and stands in signoff/pending. The fresh-clone `.ci/run` with the extracted ota1 (2026-12-24) gave 160,301 accepted timepoints, 819,710 Newton iterations and T of 27.5 minutes (25.3 to 31.7 over the 18 whole-modulator runs), 2.0 ms an iteration. int2_step takes 9.6 to 12.4 CPU minutes a run. CI prints the CPU minutes, accepted timepoints and Newton iterations of every bench run, and the transistor count.
