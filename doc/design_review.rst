@@ -291,6 +291,29 @@ covering run does not exist yet say so and stand in ``signoff/pending``.
        every corner. A unit test shows a record with a cubic leak, a term
        the fit lacks, failing them. ``int2_zero_fit`` at ss_105C_1v08
        stands in ``signoff/pending``.
+   * - 30
+     - CI's time would run out: CI stops a run at 120 minutes and lands
+       nothing, and the sign-off configurations ran one after the other,
+       the planted int1 fault's reruns after the modulator's last row.
+     - serious
+     - make check runs ota1's, the crossings' and the modulator's
+       configurations side by side, and the int1 fault with a row of its
+       own at tt_27C_1v20 in signoff/int1_typ.toml beside them. The
+       whole-modulator runs take a truncation tolerance of 30, the short
+       benches 14 (design notes, section 42). The model is not built yet.
+     - CI's time and every bench run's minutes, printed by CI: 82.7
+       minutes from a fresh clone of df87c7e. T stands in
+       ``signoff/pending`` (``simulation_time``).
+   * - 37
+     - The extracted ota1 multiplied the devices that every transient
+       holding it evaluates: 103 against the schematic's 31.
+     - serious
+     - ``make layout`` merges the parallel fingers of Magic's netlist into
+       one device each without m=, drops the shorted dummies and keeps
+       every capacitor; ota1's extracted key points both configurations
+       at it.
+     - ota1's configuration: LVS against the schematic, 819 fF kept, its
+       three rows at four corners. Unit tests of the merging script.
 
 A check made while the plan was fixed, rather than by a reviewer, found
 that a minimum sg13_lv NMOS has a threshold of 0.51 V at ss and -40 C. Each

@@ -40,6 +40,10 @@ def devices(lines):
     return found
 
 
+def sizes(params):
+    return {key: merge_fingers.number(params[key]) for key in merge_fingers.SUMMED}
+
+
 def run(tmp_path, text):
     source, target = tmp_path / "extracted.spice", tmp_path / "merged.spice"
     if text is not None:
@@ -59,19 +63,12 @@ def test_fingers_summed_both_ways():
     # X1 runs from VSS to mid, so its ad/as and pd/ps swap
     nodes, params = found["X0"]
     assert nodes == ["mid", "A", "VSS", "VSS"]
-    assert merge_fingers.number(params["w"]) == pytest.approx(8e-6)
-    assert merge_fingers.number(params["ad"]) == pytest.approx(3e-12)
-    assert merge_fingers.number(params["as"]) == pytest.approx(6.5e-12)
-    assert merge_fingers.number(params["pd"]) == pytest.approx(12e-6)
-    assert merge_fingers.number(params["ps"]) == pytest.approx(18e-6)
+    assert sizes(params) == pytest.approx({"w": 8e-6, "ad": 3e-12, "as": 6.5e-12, "pd": 12e-6, "ps": 18e-6})
     assert params["ng"] == "4" and params["l"] == "0.13u" and params["pre_layout"] == "0"
 
     nodes, params = found["X4"]
     assert nodes == ["OUT", "B", "VDD", "VDD"]
-    assert merge_fingers.number(params["ad"]) == pytest.approx(4e-12)
-    assert merge_fingers.number(params["as"]) == pytest.approx(6.5e-12)
-    assert merge_fingers.number(params["pd"]) == pytest.approx(12e-6)
-    assert merge_fingers.number(params["ps"]) == pytest.approx(17e-6)
+    assert sizes(params) == pytest.approx({"w": 6e-6, "ad": 4e-12, "as": 6.5e-12, "pd": 12e-6, "ps": 17e-6})
     assert params["ng"] == "2"
 
 

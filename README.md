@@ -63,11 +63,11 @@ The table gives the transistor count of each block of the top level, from `make 
 | DOUT buffer | 4 | 4 |
 | total | 297 | 677 |
 
-T, the time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the configured tolerances (gear, reltol 1e-4, trtol 30 for the whole-modulator runs and 14 for the short benches), took 676,223 Newton iterations and 127,211 accepted timepoints in 27.8 minutes in the fresh-clone `.ci/run` of b9893e5 (2026-12-26), against the 20-minute budget; that first wave of eight mod_dc runs shared the eight cores with the crossings' and ota1's runs, and the same deck took 23.2 to 23.7 minutes in the second wave. The minutes are ngspice's analysis time of each run. T stands in signoff/pending (simulation_time). CI prints each bench run's minutes, accepted timepoints and Newton iterations, and the transistor count. The history of T and of CI's time is in the design notes, section 43.
+T, the time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the configured tolerances (gear, reltol 1e-4, trtol 30 for the whole-modulator runs and 14 for the short benches), took 676,223 Newton iterations and 127,211 accepted timepoints in 30.3 minutes in the fresh-clone `.ci/run` of df87c7e (2026-12-26), against the 20-minute budget. That first wave of eight mod_dc runs shared the eight cores with the runs of ota1's, the int1 fault's and the crossings' configurations, and the same deck on mismatch samples 5 and 6 (666,944 and 676,895 iterations) took 19.6 and 19.5 minutes in the second wave. The minutes are ngspice's analysis time of each run. That CI run took 82.7 minutes in all (627 CPU minutes). T stands in signoff/pending (simulation_time). CI prints each bench run's minutes, accepted timepoints and Newton iterations, and the transistor count. The history of T and of CI's time is in the design notes, section 43.
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads, except ota1's, which come from its extracted layout with the parallel fingers merged (section 2.5); none comes from the model. The ota1, int1, density, power, lowest running virtual ground and self-test rows come from the fresh-clone `.ci/run` of b9893e5 (2026-12-26, 86.6 minutes, rc 0), in which the modulator's configuration ended in SIGNOFF OPEN with every failed row listed in signoff/pending and ota1's configuration in SIGNOFF PASS. The comparator offset comes from 30 fixed-seed mismatch samples (comparator, tt_27C_1v20, 2026-12-24). The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The int2_step runs of that run gave the same figures as in the runs above. The rows of the comparator's decision time, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads, except ota1's, which come from its extracted layout with the parallel fingers merged (section 2.5); none comes from the model. The ota1, int1, density, power, lowest running virtual ground and self-test rows come from the fresh-clone `.ci/run` of b9893e5 (2026-12-26, 86.6 minutes, rc 0), which that of df87c7e (82.7 minutes, rc 0) repeated with the same figures, and in which the modulator's configuration ended in SIGNOFF OPEN with every failed row listed in signoff/pending and ota1's configuration in SIGNOFF PASS. The comparator offset comes from 30 fixed-seed mismatch samples (comparator, tt_27C_1v20, 2026-12-24). The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The int2_step runs of that run gave the same figures as in the runs above. The rows of the comparator's decision time, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|

@@ -339,15 +339,17 @@ The fresh-clone `.ci/run` of the README's operating-conditions change (2026-12-2
 
 ## 42. CI stopped at 120 minutes
 
-CI's run of 21d0fc9, the README's operating-conditions change, was stopped at 120 minutes, after the modulator's rows and before its faults had ended, so nothing of it landed. The same configurations had taken 107.5 minutes from a fresh clone here (section 41), so CI's machine ran at least an eighth slower, and this machine's own speed moved by a fifth within the day. The work itself had to shrink. Three causes of work that no row needs were found.
+CI's run of 21d0fc9, the README's operating-conditions change, was stopped at 120 minutes, after the modulator's rows and before its faults had ended, so nothing of it landed. The same configurations had taken 107.5 minutes from a fresh clone here (section 41), so CI's machine ran at least an eighth slower. The work itself had to shrink. Three causes of work that no row needs were found.
 
-Magic extracts each drawn finger and dummy of ota1 as a device of its own, 103 against the schematic's 31, so every transient that holds ota1 evaluated 369 PSP devices at each Newton iteration in place of 297, and device evaluation is 90% of the time (mod_dc at tt_27C_1v20: 1,589 of 1,773 s in matrix load). Fix: `make layout` merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py: summed w, ad, as, pd and ps, ng the finger count, no m=), drops the four shorted dummies and keeps every extracted capacitor, and ota1's extracted key points both configurations at that netlist. `signoff extract` hands back the project's own netlist once the key is set, and writes nothing for a layout that does not match, which would fail the planted layout fault's build, so the make rule takes Magic's netlist from the pex check of a configuration without the key, and the fault's build remakes the merged netlist. The kit's model divides a device's outer fringe capacitance by its finger count, so the merged ota1 has a little less gate-drain and gate-source capacitance and about 1.7% more unity-gain frequency (23.70 against 23.32 MHz at ss_105C_1v08).
+Magic extracts each drawn finger and dummy of ota1 as a device of its own, 103 against the schematic's 31, so every transient that holds ota1 evaluated 369 PSP devices at each Newton iteration in place of 297, and device evaluation is 90% of the time (mod_dc at tt_27C_1v20 in the run of section 41: 1,589 of 1,773 s in matrix load). Fix: `make layout` merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py: summed w, ad, as, pd and ps, ng the finger count, no m=), drops the four shorted dummies and keeps every extracted capacitor, and ota1's extracted key points both configurations at that netlist. `signoff extract` hands back the project's own netlist once the key is set, and writes nothing for a layout that does not match, which would fail the planted layout fault's build, so the make rule takes Magic's netlist from the pex check of a configuration without the key, and the fault's build remakes the merged netlist. The kit's model divides a device's outer fringe capacitance by its finger count, so the merged ota1 has a little less gate-drain and gate-source capacitance and about 1.7% more unity-gain frequency (23.70 against 23.32 MHz at ss_105C_1v08).
 
 The whole-modulator runs used the truncation tolerance of the step benches, which need it for d. Fix: mod_dc sets trtol 30 for itself, and the configuration sets xtrtol 30, which in a circuit with a code model ngspice takes in place of trtol; only the self-tests hold code models, so every short bench keeps trtol 14. Before it was taken, the comparator's stop reproducer (tests/cases/comparator_stop.sp at the default chgtol, trtol 30) was run at zero input and at -10 mV at the four corners (`signoff sim`, 2026-12-26): all eight runs ended, the mean v(q) at -10 mV was 11 to 15 uV, so Q was low at every strobe, and at zero input it was 0.4996 to 0.4998 of VDD. trtol 40 and a 20 ns step limit had stopped or flipped decisions on the same reproducer in runs of the unlanded work, so they were not taken. In the fresh-clone run below, all 18 whole-modulator runs ended; mod_dc at tt_27C_1v20 took 676,223 Newton iterations and 127,211 accepted timepoints against 819,710 and 160,301 at trtol 14, and selftest_hi there 676,621 against 820,431. The densities lay within 0.00017 of the trtol 14 run (0.624894 to 0.625044 against 0.624871 to 0.625033 over the four corners and six samples; the plan allows 0.003), the power within 0.01 uW (319.104 uW), the self-tests counted 160 and 96 to 97 (159 to 160 and 96 to 97 before), and the lowest running virtual ground was 2.7 mV lower (+0.048 V at ss_m40C_1v08), with the merged ota1 in place as well.
 
 make check ran ota1's and the crossings' configurations before the modulator's, the crossings' on two cores while six stood idle. Fix: the three run side by side. The planted int1 fault reran int1_step at four corners after the modulator's last row, 5.9 minutes with four cores idle. Fix: the fault and a row of its own at tt_27C_1v20 (int1_b0_typ) moved to signoff/int1_typ.toml, which also runs beside the modulator's (`signoff run signoff/int1_typ.toml`: SIGNOFF PASS, the row in 274 s and the fault caught in 299 s, 2026-12-26).
 
 The fresh-clone `.ci/run` of b9893e5, which held the first three fixes (empty HOME, CI=true, the lock beside it, 8 cores, 2026-12-26), gave rc 0 after 86.6 minutes and 641 CPU minutes (38,456 s of user time): the modulator's rows 80.6 minutes and its faults 5.9, ota1 SIGNOFF PASS, the crossings and the modulator SIGNOFF OPEN with every failed row listed. mod_dc took 23.2 to 28.5 minutes a run, self-tests 21.4 to 24.0, int2_step 10.8 to 13.3 and int1_step 4.6 to 5.0. The first wave of eight mod_dc runs shared the cores with the crossings' and ota1's runs and took 2.47 ms of wall time a Newton iteration, against 2.07 ms for the same deck in the second wave.
+
+The fresh-clone `.ci/run` of df87c7e, with the int1 fault moved as well (the same conditions, 2026-12-26), gave rc 0 after 82.7 minutes and 627 CPU minutes (37,634 s of user time), every figure as in the run of b9893e5: the modulator's rows 82.4 minutes and its one remaining fault 2 s; ota1 and int1_typ SIGNOFF PASS, the crossings and the modulator SIGNOFF OPEN with every failed row listed. The first wave of mod_dc runs shared the cores with the three other configurations and took 29.4 to 31.5 minutes (2.69 ms an iteration for T), the second-wave mod_dc runs 19.5 and 19.6 (1.75 ms). The end was a tail: the int2_step runs of the mismatch samples started last, after the self-tests, and two of them ran alone for the last few minutes. The run is within the plan's 100 minutes here. CI's machine ran at least an eighth slower than this one on the day's first run, and this one's time per Newton iteration of the same deck moved from 1.75 to 2.69 ms within one run, so the margin to CI's 120 minutes is of the size of that spread; the next steps in reach are to list the int2 rows ahead of the other own rows, so that its long runs start before the short ones, and to cut transistor-events (simulation_time).
 
 ## 43. Run-time history
 
