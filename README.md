@@ -67,7 +67,7 @@ T, the time of the 317-clock mod_dc at tt_27C_1v20 on one thread at the configur
 
 ### 2.2 Figures
 
-Every figure below comes from schematic transistors with estimated wire loads, except ota1's, which come from its extracted layout with the parallel fingers merged (section 2.5); none comes from the model. The ota1, int1, density, power, lowest running virtual ground and self-test rows come from the fresh-clone `.ci/run` of b9893e5 (2026-12-26, 86.6 minutes, rc 0), which that of df87c7e (82.7 minutes, rc 0) repeated with the same figures, and in which the modulator's configuration ended in SIGNOFF OPEN with every failed row listed in signoff/pending and ota1's configuration in SIGNOFF PASS. The comparator offset comes from 30 fixed-seed mismatch samples (comparator, tt_27C_1v20, 2026-12-24). The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The int2_step runs of that run gave the same figures as in the runs above. The rows of the comparator's decision time, the switches, the test levels and the counter come from the sign-off run before the change (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time) and were not read again. Where four corners were run, the worst value is given with its corner.
+Every figure below comes from schematic transistors with estimated wire loads, except ota1's, which come from its extracted layout with the parallel fingers merged (section 2.5); none comes from the model. The ota1, int1, density, power, lowest running virtual ground and self-test rows come from the fresh-clone `.ci/run` of b9893e5 (2026-12-26, 86.6 minutes, rc 0), which that of df87c7e (82.7 minutes, rc 0) repeated with the same figures, and in which the modulator's configuration ended in SIGNOFF OPEN with every failed row listed in signoff/pending and ota1's configuration in SIGNOFF PASS. The comparator offset comes from 30 fixed-seed mismatch samples (comparator, tt_27C_1v20, 2026-12-24). The ota2, int2 and clock generator rows come from `signoff sim` runs of ota2_ac, int2_step and clockgen at the four corners after the banks' P1 gates were widened to 100 um (2026-12-24). The rows of the comparator's decision time, the switches, the test levels and the counter come from the sign-off run of that day (`make check`, 2026-12-24, SIGNOFF OPEN with only the unbuilt model, agreement and flow rows failing, 64 minutes of wall time). For every row among these that the modulator's configuration judges, the two CI runs above gave the same figure to the digits shown. Where four corners were run, the worst value is given with its corner.
 
 | figure | value | limit or aim | run (bench, corners) |
 |---|---|---|---|

@@ -343,7 +343,7 @@ CI's run of 21d0fc9, the README's operating-conditions change, was stopped at 12
 
 Magic extracts each drawn finger and dummy of ota1 as a device of its own, 103 against the schematic's 31, so every transient that holds ota1 evaluated 369 PSP devices at each Newton iteration in place of 297, and device evaluation is 90% of the time (mod_dc at tt_27C_1v20 in the run of section 41: 1,589 of 1,773 s in matrix load). Fix: `make layout` merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py: summed w, ad, as, pd and ps, ng the finger count, no m=), drops the four shorted dummies and keeps every extracted capacitor, and ota1's extracted key points both configurations at that netlist. `signoff extract` hands back the project's own netlist once the key is set, and writes nothing for a layout that does not match, which would fail the planted layout fault's build, so the make rule takes Magic's netlist from the pex check of a configuration without the key, and the fault's build remakes the merged netlist. The kit's model divides a device's outer fringe capacitance by its finger count, so the merged ota1 has a little less gate-drain and gate-source capacitance and about 1.7% more unity-gain frequency (23.70 against 23.32 MHz at ss_105C_1v08).
 
-The whole-modulator runs used the truncation tolerance of the step benches, which need it for d. Fix: mod_dc sets trtol 30 for itself, and the configuration sets xtrtol 30, which in a circuit with a code model ngspice takes in place of trtol; only the self-tests hold code models, so every short bench keeps trtol 14. Before it was taken, the comparator's stop reproducer (tests/cases/comparator_stop.sp at the default chgtol, trtol 30) was run at zero input and at -10 mV at the four corners (`signoff sim`, 2026-12-26): all eight runs ended, the mean v(q) at -10 mV was 11 to 15 uV, so Q was low at every strobe, and at zero input it was 0.4996 to 0.4998 of VDD. trtol 40 and a 20 ns step limit had stopped or flipped decisions on the same reproducer in runs of the unlanded work, so they were not taken. In the fresh-clone run below, all 18 whole-modulator runs ended; mod_dc at tt_27C_1v20 took 676,223 Newton iterations and 127,211 accepted timepoints against 819,710 and 160,301 at trtol 14, and selftest_hi there 676,621 against 820,431. The densities lay within 0.00017 of the trtol 14 run (0.624894 to 0.625044 against 0.624871 to 0.625033 over the four corners and six samples; the plan allows 0.003), the power within 0.01 uW (319.104 uW), the self-tests counted 160 and 96 to 97 (159 to 160 and 96 to 97 before), and the lowest running virtual ground was 2.7 mV lower (+0.048 V at ss_m40C_1v08), with the merged ota1 in place as well.
+The whole-modulator runs used the truncation tolerance of the step benches, which need it for d. Fix: mod_dc sets trtol 30 for itself, and the configuration sets xtrtol 30, which in a circuit with a code model ngspice takes in place of trtol; only the self-tests hold code models, so every short bench keeps trtol 14. The option must sit in the configuration: in the unlanded work of 2026-12-25 a 40-clock cut of selftest_hi at tt_27C_1v20 took 141,765 Newton iterations both with and without the deck's own `.option trtol=30 xtrtol=30`, so ngspice keeps the first xtrtol it reads in such a circuit. Before it was taken, the comparator's stop reproducer (tests/cases/comparator_stop.sp at the default chgtol, trtol 30) was run at zero input and at -10 mV at the four corners (`signoff sim`, 2026-12-26): all eight runs ended, the mean v(q) at -10 mV was 11 to 15 uV, so Q was low at every strobe, and at zero input it was 0.4996 to 0.4998 of VDD. trtol 40 and a 20 ns step limit had stopped or flipped decisions on the same reproducer in runs of the unlanded work, so they were not taken. In the fresh-clone run below, all 18 whole-modulator runs ended; mod_dc at tt_27C_1v20 took 676,223 Newton iterations and 127,211 accepted timepoints against 819,710 and 160,301 at trtol 14, and selftest_hi there 676,621 against 820,431. The densities lay within 0.00017 of the trtol 14 run (0.624894 to 0.625044 against 0.624871 to 0.625033 over the four corners and six samples; the plan allows 0.003), the power within 0.01 uW (319.104 uW), the self-tests counted 160 and 96 to 97 (159 to 160 and 96 to 97 before), and the lowest running virtual ground was 2.7 mV lower (+0.048 V at ss_m40C_1v08), with the merged ota1 in place as well.
 
 make check ran ota1's and the crossings' configurations before the modulator's, the crossings' on two cores while six stood idle. Fix: the three run side by side. The planted int1 fault reran int1_step at four corners after the modulator's last row, 5.9 minutes with four cores idle. Fix: the fault and a row of its own at tt_27C_1v20 (int1_b0_typ) moved to signoff/int1_typ.toml, which also runs beside the modulator's (`signoff run signoff/int1_typ.toml`: SIGNOFF PASS, the row in 274 s and the fault caught in 299 s, 2026-12-26).
 
