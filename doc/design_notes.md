@@ -335,7 +335,7 @@ The same CI run showed that a row given samples is judged on the samples alone, 
 
 ## 41. CI over its 100-minute budget on a slower machine
 
-The fresh-clone `.ci/run` of the README's operating-conditions change (2026-12-26, 8 cores) ended with rc 0 after 107.5 minutes, against the 100-minute budget of the plan's section on simulation time. It ran the same configurations as the run of section 40, which took 86.5 minutes. T did the same 819,710 Newton iterations in 29.6 CPU minutes against 27.5, at 2.16 ms an iteration against 2.0, and the other long runs rose alike (mod_dc 28.3 to 31.1, self-tests 29.3 to 31.8, int2_step 9.8 to 11.8 CPU minutes). Cause: the machine runs each iteration more slowly; the circuit's work did not change. No fix was made in this change, which touches the documents alone. make check runs the crossings' configuration (9.0 minutes on two cores, six idle) before the modulator's, so running the two side by side is the first step in reach, an estimate of most of those 9 minutes that no run has measured; the rest needs the transistor-events of simulation_time. Both stand in signoff/pending (ci_time, simulation_time).
+The fresh-clone `.ci/run` of the README's operating-conditions change (2026-12-26, 8 cores) ended with rc 0 after 107.5 minutes, against the 100-minute budget of the plan's section on simulation time. It ran the same configurations as the run of section 40, which took 86.5 minutes. T did the same 819,710 Newton iterations in 29.6 CPU minutes against 27.5, at 2.16 ms an iteration against 2.0, and the other long runs rose alike (mod_dc 28.3 to 31.1, self-tests 29.3 to 31.8, int2_step 9.8 to 11.8 CPU minutes). Cause: the machine runs each iteration more slowly; the circuit's work did not change. No fix was made in this change, which touches the documents alone. make check runs the crossings' configuration (9.0 minutes on two cores, six idle) before the modulator's, so running the two side by side is the first step in reach, an estimate of most of those 9 minutes that no run has measured; the rest needs the transistor-events of simulation_time. Both stood in signoff/pending (ci_time until section 42, simulation_time).
 
 ## 42. CI stopped at 120 minutes
 
