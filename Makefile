@@ -53,6 +53,8 @@ transistors:
 # items. ota1's, the int1 fault's and the crossings' configurations run
 # beside the modulator's, whose last runs leave cores idle, and their logs
 # follow its own. Only SIGNOFF PASS or OPEN from each lets the target pass.
+SIDE_LOGS := build/signoff_ota1.log build/signoff_int1.log build/signoff_crossings.log
+
 check: test counter-cosim $(OTA1_MERGED)
 	@mkdir -p build
 	$(SIGNOFF) run $(OTA1_CONFIG) > build/signoff_ota1.log 2>&1 & ota1=$$!; \
@@ -60,11 +62,10 @@ check: test counter-cosim $(OTA1_MERGED)
 	$(SIGNOFF) run $(CROSSING_ROWS) > build/signoff_crossings.log 2>&1 & crossings=$$!; \
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; \
 	wait $$ota1 $$int1 $$crossings; \
-	cat build/signoff_ota1.log build/signoff_int1.log build/signoff_crossings.log; \
+	cat $(SIDE_LOGS); \
 	python3 tools/cpu_minutes.py build/signoff/semvoicemod; \
 	python3 tools/transistors.py spice/semvoicemod.sp; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
-	tail -n 1 build/signoff_ota1.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && \
-	tail -n 1 build/signoff_int1.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && \
-	tail -n 1 build/signoff_crossings.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	for log in $(SIDE_LOGS) build/signoff.log; do \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
+	done

@@ -16,6 +16,8 @@ from pathlib import Path
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SUMMED = ("w", "ad", "as", "pd", "ps")
 NEEDED = ("w", "l", "ad", "as", "pd", "ps")
+# the drain and source sizes of a finger drawn the other way round
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0,
           "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa]?)", re.I)
@@ -124,8 +126,7 @@ def merged_line(fingers):
     for finger in fingers:
         flipped = finger.drain.lower() != first.drain.lower()
         for key in SUMMED:
-            source_key = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key, key) if flipped else key
-            totals[key] += finger.values[source_key]
+            totals[key] += finger.values[SWAPPED.get(key, key) if flipped else key]
     count = sum(int(finger.values["ng"]) for finger in fingers)
 
     params = []
